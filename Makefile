@@ -1,0 +1,35 @@
+PYTHON ?= python3
+BUILD := build
+RTL := rtl/mimza_cal.sv rtl/mimza_txen.sv rtl/mimza_prbs.sv rtl/mimza_logic.sv
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all setup rtl sim test pytest signoff logic clean
+
+all: rtl
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check scipy pytest matplotlib
+
+rtl: $(BUILD)/rtl/mimza_cosim.vvp
+
+$(BUILD)/rtl/mimza_cosim.vvp: $(RTL) rtl/mimza_cosim.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+sim: setup rtl
+	signoff sim signoff/mimza.toml seq --corner tt
+
+logic: rtl
+	$(PYTHON) benches/logic.py
+
+pytest: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
+
+test: setup rtl pytest signoff
+
+clean:
+	rm -rf $(BUILD)

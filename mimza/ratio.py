@@ -1,0 +1,33 @@
+import sys
+
+import numpy as np
+
+from . import post, pulse
+from .precal import sent_slots
+from .wave import BadRecord, crossings
+
+NAMES = ["out", "clk", "tx_en", "rclk", "ring_en"]
+SETTLE_CYCLES = 3
+
+
+def ring_frequency(time, rclk, ring_en, vdd):
+    """Mean frequency of the ring's whole cycles while it runs, after it settles."""
+    on = crossings(time, ring_en, vdd / 2)
+    off = crossings(time, ring_en, vdd / 2, rising=False)
+    if not len(on) or not len(off):
+        raise BadRecord("the ring was never started and stopped")
+    edges = crossings(time, rclk, vdd / 2)
+    edges = edges[(edges > on[0]) & (edges < off[0])][SETTLE_CYCLES:]
+    if len(edges) < 10:
+        raise BadRecord(f"only {len(edges)} ring cycles to time")
+    return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def judge(time, waves, vdd):
+    fring = ring_frequency(time, waves["rclk"], waves["ring_en"], vdd)
+    fc = pulse.spectrum_figures(sent_slots(time, waves, vdd))["fc_ghz"]
+    return {"fc_ghz": fc, "fring_ghz": fring / 1e9, "ratio": fc * 1e9 / fring}
+
+
+if __name__ == "__main__":
+    sys.exit(post.run("ratio.txt", NAMES, judge))

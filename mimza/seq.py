@@ -1,0 +1,79 @@
+import sys
+
+import numpy as np
+
+from . import post, pulse
+from .prbs import prbs7
+from .wave import BadRecord, crossings
+
+NAMES = ["out", "clk", "en", "done", "tx_en", "data_r", "tb0", "tb8", "supply"]
+PRESENT_V = 0.03
+FC_GHZ = 8.0
+LEAST_BITS = 40
+NEVER_DONE = 1000
+
+
+def first_rise(time, value, level):
+    edges = crossings(time, value, level)
+    return edges[0] if len(edges) else None
+
+
+def judge(time, waves, vdd):
+    """Figures of one calibrate-and-send record. Every whole bit slot from t = 0 is judged."""
+    half = vdd / 2
+    edges = crossings(time, waves["clk"], half)
+    slots = pulse.cut_slots(time, waves["out"], edges)
+    swing = pulse.peak_to_peak(slots)
+    present = swing > PRESENT_V
+
+    t_en = first_rise(time, waves["en"], half)
+    t_done = first_rise(time, waves["done"], half)
+    t_tx = first_rise(time, waves["tx_en"], half)
+    if t_en is None:
+        raise BadRecord("enable never rose")
+    if t_done is None or t_tx is None:
+        return {"errors": NEVER_DONE + int(np.sum(present))}
+
+    # the first slot that may carry a pulse starts after both done and tx_en rose
+    first = int(np.searchsorted(edges[:-1], max(t_done, t_tx)))
+    bits = prbs7(len(slots) - first)
+    if len(bits) < LEAST_BITS:
+        raise BadRecord(f"only {len(bits)} bit slots after tx_en, fewer than {LEAST_BITS}")
+
+    sent = slots[first:]
+    errors = int(np.sum(present[:first]))
+    for row, bit, here in zip(sent, bits, present[first:]):
+        if not here or pulse.polarity(row) != (1 if bit else -1):
+            errors += 1
+
+    pulse.check_decayed(sent)
+    figures = {"errors": errors, "cal_ns": (t_done - t_en) * 1e9}
+    figures.update(pulse.spectrum_figures(sent))
+    figures["fc_err_pct"] = 100 * (figures["fc_ghz"] - FC_GHZ) / FC_GHZ
+    bits = np.array(bits, dtype=bool)
+    figures["corr"] = pulse.worst_correlation(sent[bits], sent[~bits])
+    figures["vpp_mv"] = 1e3 * float(np.min(swing[first:]))
+
+    start, stop = edges[first], edges[-1]
+    inside = (time >= start) & (time <= stop)
+    charge = np.trapezoid(waves["supply"][inside], time[inside])
+    figures["energy_pj"] = 1e12 * vdd * charge / (len(edges) - 1 - first)
+
+    # data_r against the windows: after window 7 closes, before the next window 0 opens
+    moves = np.sort(np.concatenate([crossings(time, waves["data_r"], half, rising) for rising in (True, False)]))
+    closes = crossings(time, waves["tb8"], half, rising=False)
+    opens = crossings(time, waves["tb0"], half, rising=False)
+    after, before = [], []
+    for move in moves[moves > start]:
+        earlier, later = closes[closes < move], opens[opens > move]
+        if len(earlier) and len(later):
+            after.append(move - earlier[-1])
+            before.append(later[0] - move)
+    if after:
+        figures["datar_after_w7_ns"] = 1e9 * min(after)
+        figures["datar_before_w0_ns"] = 1e9 * min(before)
+    return figures
+
+
+if __name__ == "__main__":
+    sys.exit(post.run("seq.txt", NAMES, judge))

@@ -1,0 +1,26 @@
+`timescale 1ps/1ps
+
+// ngspice d_cosim takes one input and one output vector, first listed bit most significant
+module mimza_cosim (
+  input  logic [20:0] in,
+  output logic [11:0] out
+);
+
+  mimza_logic logic_top (
+    .clk_ref (in[20]),
+    .clk_bit (in[19]),
+    .en      (in[18]),
+    .prbs_en (in[17]),
+    .din     (in[16]),
+    .target  (in[15:8]),
+    .count   (in[7:0]),
+    .code    (out[11:6]),
+    .ring_en (out[5]),
+    .cnt_clr (out[4]),
+    .tx_en   (out[3]),
+    .data    (out[2]),
+    .done    (out[1]),
+    .cal_err (out[0])
+  );
+
+endmodule
