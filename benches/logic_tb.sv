@@ -220,6 +220,28 @@ module logic_tb;
     check_stream("after abort");
     stop_packet("after abort");
 
+    // a short low pulse of en at several phases of the reference clock restarts the search
+    for (int k = 0; k < 5; k++) begin
+      @(posedge clk_ref);
+      #(1500 + 1700 * k);
+      en = 0;
+      #(3000);
+      en = 1;
+      fork
+        begin
+          wait (done);
+          check(code == expected_code(), $sformatf("short en low %0d: code found again", k));
+        end
+        begin
+          #(700_000);
+          check(0, $sformatf("short en low %0d: no new calibration", k));
+        end
+      join_any
+      disable fork;
+      check(!tx_en || done, $sformatf("short en low %0d: tx_en only after done", k));
+    end
+    stop_packet("short en low");
+
     // din path
     prbs_en = 0;
     run_case(8.0 / 7.0, 0, 8'd69, "din");

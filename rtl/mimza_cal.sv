@@ -33,8 +33,10 @@ module mimza_cal (
   // a dead ring counts nothing, and a railed code has its count on the wrong side of target
   assign good = count != 8'd0 && kept != 6'd0 && kept != 6'd63;
 
-  always_ff @(posedge clk_ref)
-    en_sync <= {en_sync[0], en};
+  // cleared at once, so that even a short low pulse of en restarts the search
+  always_ff @(posedge clk_ref or negedge en)
+    if (!en) en_sync <= 2'b00;
+    else en_sync <= {en_sync[0], 1'b1};
 
   // en low sends every state to IDLE, except that a finished calibration
   // waits in STOP with its code until the next one starts
