@@ -9,12 +9,13 @@ NAMES = ["out", "clk", "tx_en"]
 
 def sent_slots(time, waves, vdd):
     """The whole bit slots that start after tx_en rose, one pulse each."""
-    edges = crossings(time, waves["clk"], vdd / 2)
+    clock = crossings(time, waves["clk"], vdd / 2)
     start = crossings(time, waves["tx_en"], vdd / 2)
     if not len(start):
         raise BadRecord("tx_en never rose")
-    edges = edges[edges > start[0]]
-    slots = pulse.cut_slots(time, waves["out"], edges)
+    clock = clock[clock > start[0]]
+    edges = clock + pulse.pulse_offset(time, waves["out"], clock)
+    slots = pulse.cut_slots(time, waves["out"], edges[edges <= time[-1]])
     if len(slots) < 6:
         raise BadRecord(f"only {len(slots)} pulses after tx_en")
     pulse.check_decayed(slots)

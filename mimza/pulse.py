@@ -10,6 +10,20 @@ class Truncated(BadRecord):
     pass
 
 
+def pulse_offset(time, value, edges, step=STEP):
+    """Shift from each clock edge to the start of its slot, so that the mean pulse energy sits mid-slot.
+    A pulse is taken to follow its clock edge within one period, as every pulse does here."""
+    grid = np.arange(edges[0], edges[-1], step)
+    swing = np.interp(grid, time, value)
+    power = (swing - np.median(swing)) ** 2
+    if not np.any(power > 0):
+        return 0.0
+    period = np.mean(np.diff(edges))
+    angle = 2 * np.pi * (grid - edges[0]) / period
+    centre = np.angle(np.sum(power * np.exp(1j * angle))) % (2 * np.pi) / (2 * np.pi) * period
+    return centre - period / 2
+
+
 def cut_slots(time, value, edges, step=STEP):
     """One uniformly sampled row a bit slot, each slot from one clock edge to the next."""
     if len(edges) < 2:

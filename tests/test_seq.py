@@ -11,16 +11,18 @@ EARLY = 10
 BITS = 45
 
 
-def record(signs, done_slot=EARLY - 2, tx_slot=EARLY - 1, amplitudes=None):
-    time, clock, out = pulse_train(signs, amplitudes=amplitudes, shape="burst", delay=0.3e-9)
+def record(signs, done_slot=EARLY - 2, tx_slot=EARLY - 1, amplitudes=None, delay=0.3e-9, off_slot=None):
+    time, clock, out = pulse_train(signs, amplitudes=amplitudes, shape="burst", delay=delay)
     step = lambda t: np.where(time > t, VDD, 0.0)
     waves = {
         "out": out, "clk": clock, "en": step(20e-12),
         "done": step(done_slot * BIT + 0.4e-9) if done_slot is not None else np.zeros_like(time),
         "tx_en": step(tx_slot * BIT + 0.1e-9) if tx_slot is not None else np.zeros_like(time),
-        "data_r": np.zeros_like(time), "tb0": np.zeros_like(time), "tb8": np.zeros_like(time),
+        "data_r": np.zeros_like(time), "d1": np.zeros_like(time), "s0": np.zeros_like(time), "s8": np.zeros_like(time),
         "supply": np.full_like(time, 1e-3),
     }
+    if off_slot is not None:
+        waves["tx_en"] = np.where(time > off_slot * BIT + 0.1e-9, 0.0, waves["tx_en"])
     return time, waves
 
 
@@ -78,6 +80,18 @@ def test_pulses_before_done_are_errors_even_with_tx_en_high():
     assert figures["errors"] == 4
 
 
+def test_pulses_up_to_the_fall_of_tx_en_are_judged_and_none_may_follow():
+    signs = good_signs() + [0] * 5
+    off = EARLY + BITS - 1
+    assert seq.judge(*record(signs, off_slot=off), VDD)["errors"] == 0
+    late = list(signs)
+    late[off + 2] = 1
+    assert seq.judge(*record(late, off_slot=off), VDD)["errors"] == 1
+    missing = list(signs)
+    missing[off] = 0
+    assert seq.judge(*record(missing, off_slot=off), VDD)["errors"] == 1
+
+
 def test_too_few_bits_are_refused():
     with pytest.raises(BadRecord):
         seq.judge(*record([0] * EARLY + [1] * 20), VDD)
@@ -90,3 +104,26 @@ def test_smallest_pulse_sets_vpp_in_either_order():
         amplitudes[small] = 0.06
         figures = seq.judge(*record(signs, amplitudes=amplitudes), VDD)
         assert figures["vpp_mv"] == pytest.approx(2 * 60, rel=0.05)
+
+
+@pytest.mark.parametrize("delay", [0.05e-9, 0.6e-9, 0.95e-9])
+def test_pulses_late_or_early_after_their_clock_edge_are_judged_in_their_own_slot(delay):
+    figures = seq.judge(*record(good_signs(), delay=delay), VDD)
+    assert figures["errors"] == 0
+    assert figures["corr"] < -0.95
+
+
+def test_data_margins_against_the_windows():
+    time, waves = record(good_signs())
+    period = BIT
+    phase = (time % period)
+    # window 7 closes 1.1 ns after each edge, window 0 opens 0.6 ns after it; data moves 0.15 ns after each edge
+    waves["s8"] = np.where((phase > 0.6e-9) & (phase < 1.1e-9), VDD, 0.0)
+    waves["s0"] = np.where((phase < 0.6e-9), VDD, 0.0)
+    waves["data_r"] = np.where(((time + period - 0.15e-9) // period) % 2 == 1, VDD, 0.0)
+    waves["d1"] = np.where(((time + period - 0.35e-9) // period) % 2 == 1, VDD, 0.0)
+    figures = seq.judge(time, waves, VDD)
+    assert figures["data_r_after_w7_ns"] == pytest.approx(period * 1e9 - 1.1 + 0.15, abs=0.01)
+    assert figures["data_r_before_w0_ns"] == pytest.approx(0.6 - 0.15, abs=0.01)
+    assert figures["d1_after_w7_ns"] == pytest.approx(period * 1e9 - 1.1 + 0.35, abs=0.01)
+    assert figures["d1_before_w0_ns"] == pytest.approx(0.6 - 0.35, abs=0.01)

@@ -1,0 +1,40 @@
+precal: centre frequency at the reset code 32, before calibration
+
+.include ../spice/mimza_analog.spice
+.include ../spice/core.spice
+
+.param tbit={4n/3} edge=30p ttx=4n tstop=24n
+
+vdd vdd 0 {vdd}
+iref iref 0 20u
+rout out 0 50
+
+* bit clock, tx_en and alternating data through 50 ohm, data moving 0.4 ns after each rising clock edge
+vbit_src bit_src 0 pulse(0 {vdd} 0.2n {edge} {edge} {tbit/2-edge} {tbit})
+rbit bit_src clk_bit 50
+vtx_src tx_src 0 pwl(0 0 {ttx} 0 {ttx+edge} {vdd})
+rtx tx_src tx_en 50
+vdata_src data_src 0 pulse(0 {vdd} 0.6n {edge} {edge} {tbit-edge} {2*tbit})
+rdata data_src data 50
+
+* code 32, ring stopped, counter held clear
+vb5 b5 0 {vdd}
+vb4 b4 0 0
+vb3 b3 0 0
+vb2 b2 0 0
+vb1 b1 0 0
+vb0 b0 0 0
+vring ring_en 0 0
+vclr cnt_clr 0 {vdd}
+
+xdut vdd 0 iref clk_bit tx_en data ring_en cnt_clr b0 b1 b2 b3 b4 b5
++ q0 q1 q2 q3 q4 q5 q6 q7 out mimza_analog
+
+.save v(out) v(clk_bit) v(tx_en)
+.tran 1p {tstop} 0 20p
+
+.control
+run
+wrdata precal.txt v(out) v(clk_bit) v(tx_en)
+.endc
+.end

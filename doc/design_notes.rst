@@ -1,0 +1,186 @@
+Design notes
+============
+
+Each entry is a failure met while designing, with its cause and the fix. Figures come from schematic runs at the
+corner named.
+
+Core
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - The first stage sizes (minimum-length inverter, 1:1 mirrors) made the delay barely follow the current,
+       and ss ran at 0.7 of tt.
+     - The kit's high NMOS threshold at l = 0.13u, and current sources at high overdrive sitting in triode.
+     - Wide current sources at low overdrive, 3u/5u switches, the NMOS switch at l = 0.18u, and a stage current
+       of about 6 to 8 times IBIAS.
+   * - fc/f_ring read 7.046 to 7.049.
+     - The ring's unused tap buffers were unloaded, and a buffer's load reaches its tap through the gate-drain
+       capacitance, which moved the ring by 0.95%.
+     - Each unused tap buffer drives an inv_1 like a chain tap's load: 7.0007.
+   * - Windows alternated between 48 and 83 ps.
+     - The tap buffer switched late on a starved rising ramp.
+     - Its NMOS widened from 0.3u to 0.45u.
+   * - The last window was 7 ps wide.
+     - T8 drove a stage whose output was unloaded.
+     - A second tail stage.
+   * - RCLK made a runt at ss_hot when the ring stopped (the last pulse 0.38 of half a period).
+     - The retimer flop and OR gate clocked from R6 took 0.48 ns, longer than the safe window, and with the
+       footer off R6 rising pulled charge out of R0 through the switch.
+     - The retimer is clocked from R4 and takes EN from Q_N with an asynchronous reset, and a precharge PMOS holds
+       the NMOS switch's source while EN is low.
+   * - The bias time constant was 2.8 ns.
+     - VBN was derived from VBP, so the two settled in series.
+     - Separate legs at four times IBIAS: 1.70 ns at tt.
+   * - The operating point failed at ss_cold (NaN) whenever a flop was in the deck.
+     - A bistable circuit at power-up with no initial state.
+     - The core bench ramps VDD at power-up and runs the transient with uic.
+   * - The bench's settling figures read 0.
+     - A .csparam named ibias was shadowed by the saved node of the same name.
+     - Renamed.
+
+Combiner and driver
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - The first combiner formed the windows as 62.5 ps pulses in gates and steered them to the finger gates. At
+       ss_hot the swing fell to 29 mV (16 mV at ss_cold) and one set of windows vanished.
+     - A 62.5 ps pulse does not survive a gate at ss_hot, where a kit-speed gate takes 43 ps at a fanout of
+       four. The even and odd windows, which reach the fingers through different paths, drifted apart.
+     - The windows are formed in the driver by two-transistor stacks gated by steps, which pass through gates
+       unharmed. The combiner only splits and buffers the taps.
+   * - Ports PU0 and PD0 were shorted to internal nodes pu0 and pd0.
+     - ngspice node names are not case sensitive.
+     - Internal nodes have names of their own.
+   * - Complex gates sized for the fingers loaded each tap buffer with 60 to 80 fF, and the data-0 pulse ran 20
+       to 40 ps off the data-1 pulse.
+     - The gates that formed and steered the windows also drove the finger gates.
+     - Steps are split at small nodes and buffered afterwards.
+   * - Pass gates turned on for data 0 only shifted the data-0 pulses by 25 to 35 ps.
+     - The tap load depended on the data.
+     - A twin pass gate into a dummy keeps the load equal (first combiner), then the split form.
+   * - An untied pass gate beside an inverter gave an S/R skew of -5 to -25 ps over corners, and an untuned tie
+       about 10 ps.
+     - A pass gate and an inverter change their delays differently with the corner.
+     - A phase splitter whose outputs are tied by a small cross-coupled pair, sized over all four corners: skew
+       within 1.4 ps.
+   * - With bare rail switches the swing at ss_hot fell to 68 mV with ideal edges, and the node moved.
+     - The idle data value's stacks open in every window and share charge with the node from a floating rail.
+     - Rails are driven, the idle one held at the opposite supply, so its stacks help instead (98 mV on the
+       same test).
+   * - A plateau of 5 to 6 mV stayed in the slot tail after the taps returned.
+     - The node-side PMOS and NMOS of a tap's two steps couple unequal charge into the node.
+     - Small MIM balance capacitors and matched node-side widths.
+   * - The node drifted up by 150 mV over nine pulses.
+     - The pull-ups, sized at the triode ratio, delivered more charge than the pull-downs, because windows start
+       in saturation and the PMOS inner node holds more precharge.
+     - NMOS stack devices widened to half the PMOS width.
+   * - D1 and D0 settled 0.53 ns after DATA_R at ss.
+     - A stage of fanout 8 in the data path.
+     - A fanout-3 chain: 0.28 ns at tt, 0.43 ns at ss.
+
+DAC and counter
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - A counter of kit flops missed counts at 2 GHz at ss (99 of 100 at ss_hot, 67 of 100 at ss_cold).
+     - The kit flop's minimum pulse width, near 0.3 ns at ss.
+     - Own TSPC toggle for the first bit, which counts to 2.86 GHz at ss.
+   * - A plain long mirror lost 2.3% (l = 1u) or 0.8% (l = 4u) of output current between 0.5 and 0.7 V at
+       ss_cold.
+     - Output conductance at the 0.35 V of headroom that is left.
+     - 1u/4u source fingers with the steering and base switches saturated as cascodes: worst -0.62%.
+   * - The counter of kit flops held 260 transistors, a third of the circuit's simulation cost.
+     - Seven kit flops of 34 transistors each.
+     - Own toggles: a TSPC first bit and static master-slave toggles of 15 transistors, 123 in all.
+   * - The counter bench reported 2.86 GHz at ss, measured at 1.2 V.
+     - The bench set .param vdd after the signoff header, and the last value wins.
+     - Benches take vdd from the corner only. At 1.08 V the first counter failed 2.5 GHz at ss.
+   * - Toggles of 12 and 13 transistors, written from a keeper node, failed at ss_hot 2 GHz and at ff_cold.
+     - Writing from a keeper needs three strength levels, which collapse with weak PMOS pass gates at 1.08 V.
+     - Two-level latches and an inverter for the toggle.
+   * - A keeper fed from a node that changes after the node it holds fought every toggle and corrupted the count
+       at tt.
+     - A master keeper fed from the slave, and the first bit's keeper fed from Q0.
+     - Each latch is held from its own inverter, and the first bit's low keeper is gated by its first stage.
+   * - One count too many after a clear at ff_cold.
+     - With the clock high and the first stage high, releasing CLR counted an edge.
+     - The state node's polarity was flipped, so CLR forces the second stage low whatever the first holds.
+   * - Bit 1 miscounted at 2.2 GHz at ss_cold.
+     - Long keeper gates slowed Q0, so bit 1's two pass gates were open together too long.
+     - Keepers of 1 um, the low keeper gated by the first stage, and a pin inverter with a lower threshold.
+
+Analog top
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - Every kit buffer on B0..B5 and DATA had its output tied to its input.
+     - Inner nets b0..b5 and data were the ports B0..B5 and DATA, because ngspice node names ignore case.
+     - Inner nets have names of their own (code0..code5, data_in).
+   * - The first whole sequence at tt sent 22 of 54 PRBS bits wrong, each time on the first bit after a change,
+       and the worst correlation was +0.999.
+     - DATA_R moved 0.96 ns after the launching edge (the falling-edge flop of the plan), while the windows of the
+       pulse run from 0.62 to 1.13 ns after it, since the combiner's split and buffers add 0.35 to 0.4 ns that the
+       plan did not have. The data rails switched in the middle of a pulse.
+     - A second kit flop retimes DATA_R to the next rising edge, so D1 and D0 switch between the last window of
+       one pulse and the first window of the next.
+
+Benches and logic
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - failure
+     - cause
+     - fix
+   * - Under d_cosim every flop of the logic changed twice on each clock edge, so the counting window lasted
+       three reference cycles instead of six and the counter clear was 10 ps long.
+     - The input bridges had a band of unknown level between two thresholds. Going from 0 through X to 1 is
+       two rising edges in Verilog.
+     - One threshold at half the supply on every input bridge.
+   * - Outputs of the logic reached the analog blocks as mid-rail levels before the first clock edges.
+     - The flops start unknown, and a bridge drives an unknown as neither rail.
+     - EN low clears RING_EN, DONE, CAL_ERR, TX_EN and DATA at once, so that no pulse can leave before the
+       clocks run.
+   * - The reset test counted every output as unknown.
+     - Icarus gives $isunknown of a concatenation as 1 even where every bit is known.
+     - The test checks the reduction XOR of the outputs against x.
+   * - A short low pulse of EN between two reference edges cleared DONE and TX_EN but started no new search.
+     - The enable synchroniser missed the pulse.
+     - EN low clears the synchroniser at once, so every low pulse restarts the search.
+   * - Records written with .options interp held swings of tens of volts on OUT, while the same run without it
+       was sound.
+     - The interpolated output of this ngspice build is wrong for this circuit.
+     - No interp; the measurement resamples the record itself.
+   * - A vector comparison with > in a .control line wrote a file.
+     - ngspice takes > there as an output redirect.
+     - Comparisons in .control use gt.
+   * - A deck whose analysis line stands outside the .control block ran its analysis twice under ngspice -b
+       where .meas param lines were present.
+     - ngspice runs the netlist's analyses after the control block in that case.
+     - Block benches run the analysis inside the control block and end with quit.
