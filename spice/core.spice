@@ -47,6 +47,23 @@ Xring4 VDD VSS VBP VBN R3 R4 stage
 Xring5 VDD VSS VBP VBN R4 R5 stage
 Xring6 VDD VSS VBP VBN R5 R6 stage
 
+* ring trim: the pulse's spectral centre lies 2.5% below 1/(2 td), so each ring node carries a gate
+* pair that slows the ring by the same amount; fc/f_ring is then 7.04 at tt with ripple8 on RCLK
+Xtrim_n0 VSS R0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+Xtrim_p0 VDD R0 VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+Xtrim_n1 VSS R1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+Xtrim_p1 VDD R1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+Xtrim_n2 VSS R2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+Xtrim_p2 VDD R2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+Xtrim_n3 VSS R3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+Xtrim_p3 VDD R3 VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+Xtrim_n4 VSS R4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+Xtrim_p4 VDD R4 VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+Xtrim_n5 VSS R5 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+Xtrim_p5 VDD R5 VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+Xtrim_n6 VSS R6 VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+Xtrim_p6 VDD R6 VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+
 * ring taps; R0 gives RCLK, R4 clocks the stop retimer
 Xring_tap0 VDD VSS R0 RCLK tapbuf
 Xring_tap1 VDD VSS R1 ring_buffer1 tapbuf
