@@ -147,6 +147,25 @@ Analog top
        plan did not have. The data rails switched in the middle of a pulse.
      - A second kit flop retimes DATA_R to the next rising edge, so D1 and D0 switch between the last window of
        one pulse and the first window of the next.
+   * - With the retiming flop the sequence at tt still sent 22 of 53 bits wrong, and the worst correlation stayed
+       at +0.99999. Every pulse carried the bit before its own.
+     - d_cosim delays every output of the logic by 1 ns unless told otherwise, so DATA moved 1.02 ns after the
+       bit clock edge and the falling-edge flop took the previous bit. The first diagnosis above was wrong.
+     - The bench sets d_cosim's delay to 0.3 ns, the routed logic's clock-to-output delay. The falling-edge flop
+       is gone: one kit flop takes DATA on the next rising edge, so the path from the logic is a whole bit.
+   * - The data rails settled only 0.13 ns before window 0 opened, against 0.66 ns of room after window 7.
+     - The data path (flop and three inverters) is nearly as long as the path from the clock gate to window 0.
+     - Four more lead stages open the windows 0.25 ns later. They track the calibrated stage delay.
+   * - The calibrated centre frequency at tt was 7.75 GHz (-3.2%), and the ratio bench read 6.88.
+     - The pulse's spectral centre lies 2.5% below 1/(2 td), which the chain-to-ring ratio of stage delays
+       (7.00 in the core bench) does not see.
+     - Each ring node carries a gate pair of 0.15u/0.13u that slows the ring by the same share: 7.04.
+   * - The operating point failed at ss_hot with the whole circuit, even through ngspice's transient fallback.
+     - Many bistable nodes (flops, counter, ring stop) and no defined start.
+     - The transistor benches ramp VDD from 0 in 1 ns and start the transient with uic.
+   * - The ripple bench stopped with 'timestep too small' at its last time point at ff_cold.
+     - The trapezoidal integrator rang on the bias node VBP.
+     - Gear integration for every bench (reltol 1e-3).
 
 Benches and logic
 -----------------
