@@ -5,8 +5,7 @@ precal: centre frequency at the reset code 32, before calibration
 
 .param tbit={4n/3} edge=30p ttx=4n tstop=24n
 
-* power-up ramp, because the operating point of the whole circuit fails at some corners
-vdd vdd 0 pwl(0 0 1n {vdd})
+vdd vdd 0 {vdd}
 iref iref 0 20u
 rout out 0 50
 
@@ -32,7 +31,7 @@ xdut vdd 0 iref clk_bit tx_en data ring_en cnt_clr b0 b1 b2 b3 b4 b5
 + q0 q1 q2 q3 q4 q5 q6 q7 out mimza_analog
 
 .save v(out) v(clk_bit) v(tx_en)
-.tran 1p {tstop} 0 20p uic
+.tran 1p {tstop} 0 20p
 
 .control
 run

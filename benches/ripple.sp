@@ -5,8 +5,7 @@ ripple: replica cycles against the ripple counter at code 63, the fastest ring
 
 .param edge=30p tclr=5n tring=10n tcount=60n tstop=80n
 
-* power-up ramp, because the operating point of the whole circuit fails at some corners
-vdd vdd 0 pwl(0 0 1n {vdd})
+vdd vdd 0 {vdd}
 iref iref 0 20u
 rout out 0 50
 
@@ -31,7 +30,7 @@ xdut vdd 0 iref clk_bit tx_en data ring_en cnt_clr b0 b1 b2 b3 b4 b5
 + q0 q1 q2 q3 q4 q5 q6 q7 out mimza_analog
 
 .save v(xdut.rclk) v(cnt_clr) v(ring_en) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
-.tran 2p {tstop} 0 20p uic
+.tran 2p {tstop} 0 20p
 
 .control
 run

@@ -5,8 +5,7 @@ seq: calibrate at enable, then send prbs7
 
 .param tbit={4n/3} tref=10n ten=20n edge=30p toff=589.75n tstop=600n
 
-* power-up ramp, because the operating point of the whole circuit fails at some corners
-vdd vdd 0 pwl(0 0 1n {vdd})
+vdd vdd 0 {vdd}
 iref iref 0 20u
 rout out 0 50
 
@@ -51,7 +50,7 @@ xdut vdd 0 iref clk_bit tx_en data ring_en cnt_clr b0 b1 b2 b3 b4 b5
 
 .save v(vdd) v(out) v(clk_bit) v(en) v(done) v(tx_en) v(xdut.data_r) v(xdut.d1) v(xdut.s0) v(xdut.s8) i(vdd)
 + v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(cal_err)
-.tran 5p {tstop} 0 20p uic
+.tran 5p {tstop} 0 20p
 
 .control
 run

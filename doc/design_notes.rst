@@ -161,8 +161,14 @@ Analog top
        (7.00 in the core bench) does not see.
      - Each ring node carries a gate pair of 0.15u/0.13u that slows the ring by the same share: 7.04.
    * - The operating point failed at ss_hot with the whole circuit, even through ngspice's transient fallback.
-     - Many bistable nodes (flops, counter, ring stop) and no defined start.
-     - The transistor benches ramp VDD from 0 in 1 ns and start the transient with uic.
+     - Nodes with no DC path while their devices are off (stack inner nodes of the driver, dynamic nodes of
+       the counter) leave the matrix near singular.
+     - rshunt = 1e12 in the simulator options, 1 pA a volt on every node.
+   * - Started from zero with uic and a supply ramp instead, the replica ring took 60 ns to reach speed.
+     - The DAC's reference node carries about 7.5 pF of source gates and settles through the 20 uA diode
+       alone, with a time constant near 28 ns.
+     - The benches start from the operating point. Enable must follow power-up by about 150 ns, which the
+       datasheet is to state.
    * - The ripple bench stopped with 'timestep too small' at its last time point at ff_cold.
      - The trapezoidal integrator rang on the bias node VBP.
      - Gear integration for every bench (reltol 1e-3).
