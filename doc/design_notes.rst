@@ -163,7 +163,8 @@ Analog top
    * - The operating point failed at ss_hot with the whole circuit, even through ngspice's transient fallback.
      - Nodes with no DC path while their devices are off (stack inner nodes of the driver, dynamic nodes of
        the counter) leave the matrix near singular.
-     - rshunt = 1e12 in the simulator options, 1 pA a volt on every node.
+     - The KLU sparse solver (option klu), which found the operating point at every corner. A shunt of
+       1 Tohm on every node (rshunt) mended ss_hot but broke the ratio bench at tt.
    * - Started from zero with uic and a supply ramp instead, the replica ring took 60 ns to reach speed.
      - The DAC's reference node carries about 7.5 pF of source gates and settles through the 20 uA diode
        alone, with a time constant near 28 ns.
