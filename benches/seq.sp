@@ -51,6 +51,7 @@ xdut vdd 0 iref clk_bit tx_en data ring_en cnt_clr b0 b1 b2 b3 b4 b5
 .save v(vdd) v(out) v(clk_bit) v(en) v(done) v(tx_en) v(xdut.data_r) v(xdut.d1) v(xdut.s0) v(xdut.s8) i(vdd)
 + v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(cal_err)
 .tran 5p {tstop} 0 20p
+.csparam toff={toff}
 
 .control
 run
@@ -58,8 +59,11 @@ let supply = -i(vdd)
 let last = length(time) - 1
 let half = v(vdd)[last] / 2
 let code = (v(b0)[last] gt half) + 2*(v(b1)[last] gt half) + 4*(v(b2)[last] gt half) + 8*(v(b3)[last] gt half) + 16*(v(b4)[last] gt half) + 32*(v(b5)[last] gt half)
-let cal_err_end = v(cal_err)[last] gt half
-print code cal_err_end
+* the code is held while enable is low, but cal_err is cleared, so it is read before enable falls
+let before = toff - 1n
+meas tran cal_err_level find v(cal_err) at=$&before
+let calibration_error = cal_err_level gt half
+print code calibration_error
 wrdata seq.txt v(out) v(clk_bit) v(en) v(done) v(tx_en) v(xdut.data_r) v(xdut.d1) v(xdut.s0) v(xdut.s8) supply
 .endc
 .end
