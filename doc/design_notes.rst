@@ -160,6 +160,16 @@ Analog top
      - The pulse's spectral centre lies 2.5% below 1/(2 td), which the chain-to-ring ratio of stage delays
        (7.00 in the core bench) does not see.
      - Each ring node carries a gate pair of 0.15u/0.13u that slows the ring by the same share: 7.04.
+   * - After the data fix the sequence at tt still had one wrong pulse (the first data 1 after five data 0) and
+       a worst correlation of -0.895. Every data-1 pulse put -110 to -240 fC net into the output node and every
+       data-0 pulse as much the other way, so the node wandered with the data and the first half-cycle after a
+       run fell below half of the peak.
+     - The odd windows were 20 ps longer than the even ones at the driver (53 against 73 ps), although the tap
+       buffers' windows were within 3 ps. The S steps fell slower than they rose, and the R steps rose slower
+       than they fell, in the last inverter of each step.
+     - The S drivers' NMOS widened from 4.5u to 6.5u and the R drivers' PMOS from 10u to 16u: windows within
+       about 3 ps of each other and 28 to 35 fC a pulse (precal deck at tt, alternating data). A faster idle
+       divider (2.0 or 2.7 kohm a leg) was tried first and left the charge a pulse unchanged.
    * - The operating point failed at ss_hot with the whole circuit, even through ngspice's transient fallback.
      - Nodes with no DC path while their devices are off (stack inner nodes of the driver, dynamic nodes of
        the counter) leave the matrix near singular.

@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reading the specification, the locked limits and the
-plan, and each fault found was fixed in the plan. Two later reviews followed: one of the plan as it stood, and one
-of the changed plan in which the windows are formed in the driver. Every finding is listed here with the run or
-test that covers it. Figures name their run and come from schematic simulation unless marked otherwise.
+plan, and each fault found was fixed in the plan. Three later reviews followed: a second reading of the plan, a
+review of the changed plan, and a review of the plan as built, in which the windows are formed in the driver.
+Every finding is listed here with the run or test that covers it. Figures come from schematic simulation at the
+corner named, in the runs named, by ``signoff sim signoff/mimza.toml BENCH --corner CORNER``. A finding whose
+covering run has not been made says so.
 
 First review
 ------------
@@ -22,64 +24,68 @@ First review
      - high
      - A DATA latch held open only while a tap is high leaves about 167 ps a bit for a new value to reach the
        steering, so at ss a changed bit arrives after window 0 with stale polarity.
-     - No latch. The logic moves DATA on the rising CLK_BIT edge and a kit flop takes it on the falling edge of
-       the buffered clock, after the last window has closed and well before the next one opens.
-     - RUN_R1
+     - No latch. A kit flop in the analog top takes DATA on a clock edge outside the pulse, and the data rails
+       switch between the last window of one pulse and the first window of the next (now on the rising edge,
+       see R19).
+     - seq at tt: SEQ_R1
    * - R2
      - high
      - Pulses go out at trial codes during calibration, and DONE crosses into the bit clock domain without a
        synchroniser.
      - TX_EN is DONE through two CLK_BIT flops and gates CLK_BIT in a kit clock gate. The PRBS starts from all
        ones and escapes from all zeros.
-     - RUN_R2
+     - seq at tt judges every bit slot from t = 0: SEQ_R2. Logic bench: DONE at six phases of CLK_BIT.
    * - R3
      - high
      - The ripple counter's clock pin and outside wires load one ring node more than any chain tap, so the ring
        runs slow and the calibrated chain fast.
-     - One tapbuf on every chain tap and every ring node. The counter hangs on a ring tapbuf, the other ring
-       tapbufs are dummies.
-     - RUN_R3
+     - One tapbuf on every chain tap and every ring node. The counter hangs on a ring tapbuf, and each other
+       ring tapbuf drives one kit inverter, like a combiner input.
+     - ratio at tt with RCLK loaded by ripple8: 7.037, an offset of +0.52% from 7.00, after the ring trim of
+       R22. Without the trim it read 6.882 (-1.7%).
    * - R4
      - medium
      - The counter clear released on the edge that starts the ring loses the first count at ss, and a ring
        stopped mid-cycle makes a runt.
-     - CNT_CLR is released on the falling CLK_REF edge 5 ns before RING_EN rises. A retimer in the core stops
+     - CNT_CLR is released on the falling CLK_REF edge 5 ns before RING_EN rises. A flop in the core stops
        the ring only after a whole cycle.
-     - RUN_R4
+     - ripple at tt, code 63: 73 ring cycles after the clear, 73 counted, miss 0, so the first cycle after the
+       clear and the last before the stop are both counted. The other corners are not judged here.
    * - R5
      - medium
      - With IREF absent every count is 0, the code walks to 63 and DONE still rises. A DAC span short of a
        corner rails and still reports DONE.
-     - DONE only when the last window counted and the code is not railed (0 or 63), else CAL_ERR, and TX_EN
-       stays low.
-     - RUN_R5
+     - DONE only when the last window counted and the code is not railed on the wrong side of TARGET, else
+       CAL_ERR, and TX_EN stays low.
+     - Logic bench cases at both rails. The seq run at ss_cold railed at code 63 and raised no DONE and no
+       pulse, which is the intended response to a short DAC span. The run with IREF open is not made yet.
    * - R6
      - medium
      - A per-stage mismatch of 2.5% gives 1.3 to 1.6% sigma on the ratio, so the worst of 20 samples misses 4%
        in 8 to 30% of seeds.
-     - Stage current sources sized for 1.5% per edge, the bias settles within 2 ns, and few gates between taps
-       and the output (replaced by the S/R matching rule of the third review).
-     - RUN_R6
+     - Stage current sources sized for about 1% per edge, and a bias time constant of 1.7 ns at tt.
+     - ratio over 20 samples at tt: RATIO_SAMPLES
    * - R7
      - medium
      - The benches and faults add up to more CI time than the budget.
      - A CI table in core-minutes, faults aimed at short benches, a ring-only search for drift, the chain gated
-       during calibration, and each bench's time limit from its measured run.
-     - RUN_R7
+       during calibration, each bench's time limit from its measured run.
+     - Measured run times and the core-minutes table in the README. The seq run takes SEQ_MINUTES minutes a
+       corner, over the 15 aimed at.
    * - R8
      - medium
      - The counter was timed only at ff_cold, while code 63 runs 1.3 to 1.6 GHz at every corner and kit flops
        fall short near 1.6 GHz at ss.
-     - ripple8 is timed at every corner, with own TSPC toggles.
-     - RUN_R8
+     - ripple8 has its own TSPC first bit and static toggles, and is timed at every corner.
+     - ripple at tt (above). The other corners are not judged here.
    * - R9
      - low
      - The centre frequency budget counted half a DAC step where the search lands up to a whole step low.
      - Budget rewritten: -1.9% to +0.6% from counting and step, 1.5% tracking, 1% definition.
-     - RUN_R9
+     - seq at tt: fc_err_cal SEQ_FCERR. precal at tt (code 32, before calibration): -2.76%.
 
-Second review
--------------
+Second reading
+--------------
 
 Four cases found by reading the plan and the specification, without simulation.
 
@@ -92,34 +98,131 @@ Four cases found by reading the plan and the specification, without simulation.
      - failing case
      - fix
      - covered by
-   * - S1
-     - medium
-     - DATA leaves the routed logic on a rising CLK_BIT edge and the analog flop samples it half a cycle later.
-       With the logic's clock tree, multiplexer and output buffer, DATA can arrive near 0.8 ns, and a flow that
-       constrains DATA to the next rising edge would not see it. DIN is unclocked.
-     - DATA is registered on the rising edge of CLK_BIT after the PRBS/DIN multiplexer, so it leaves from one
-       flop. DIN is sampled on the rising edge of CLK_BIT (setup and hold to that edge). The flow is not built
-       yet: its constraint of DATA to the analog flop's falling edge, with both clock delays and the derate, is
-       listed under flow in signoff/pending.
-     - RUN_S1
-   * - S2
+   * - R10
+     - high
+     - DATA leaves the routed logic on a rising CLK_BIT edge and the analog flop sampled it half a cycle later.
+       With the logic's clock tree, multiplexer and output buffer, DATA can arrive near 0.8 ns. DIN was
+       unclocked.
+     - DATA is registered after the PRBS/DIN multiplexer on the rising edge of CLK_BIT, and the analog flop
+       takes it on the next rising edge, a whole bit later (R19). DIN has its setup and hold to the rising edge.
+     - seq at tt with the logic's outputs 0.3 ns after the clock edge: SEQ_R2. The flow, which is to constrain
+       DATA to the analog flop's rising edge with both clock delays and the derate, is not built yet.
+   * - R11
      - medium
      - EN falling while sending reset the code to 32 together with DONE, so the last pulses of a packet went
        out at the reset code, above 10 GHz at ff_cold.
      - A finished calibration keeps its code while EN is low, and 32 is loaded only when the next calibration
-       starts (or after power-up with EN low). TX_EN is cleared at once when EN falls.
-     - RUN_S2
-   * - S3
-     - low
+       starts (or at power-up with EN low). TX_EN is cleared at once when EN falls.
+     - Logic bench case with EN falling while sending. seq ends with EN falling 0.1 ns after a bit clock edge:
+       SEQ_R11
+   * - R12
+     - medium
      - ripple.miss, model.fc_err_pct and drift.fc_drift_pct have only a maximum, so a signed negative error
        passes.
      - ripple.miss is the magnitude of the difference between the ring's cycles and the count. The model and
-       drift benches are not built yet; their figures are to be magnitudes, as written in signoff/pending.
-     - RUN_S3
-   * - S4
+       drift benches are not built yet; their figures are to be magnitudes.
+     - tests/test_benches.py: a count of 4 over and 4 under both give miss = 4.
+   * - R13
      - medium
      - A folded ring beside an unfolded chain has longer ring wires, so the replica runs slow and the calibrated
        chain fast.
-     - Not built yet: the layout is to fold the chain as the ring is folded and to equalise the extracted
-       wire capacitance of chain and ring nodes, as written in signoff/pending.
-     - RUN_S4
+     - The layout is to fold the chain as the ring is folded and to give chain and ring nodes equal extracted
+       wire capacitance.
+     - Not built yet: the core's layout is listed in signoff/pending.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R14
+     - high
+     - Launching DATA on the rising edge for a falling-edge analog flop leaves half a bit for the routed clock
+       tree, flop, output buffer and setup, about 0.1 ns short at ss.
+     - The path from the logic to the analog flop is a whole bit: rising edge to rising edge (R19).
+     - As R10.
+   * - R15
+     - medium
+     - With B loaded only when a search starts, B is unknown after power-up with EN low.
+     - B is 32 from the first CLK_REF edge while EN is low. EN low clears TX_EN at once, and the clock gate
+       lets the current bit finish.
+     - Logic reset test: no unknown output. seq ends with EN falling (R11).
+   * - R16
+     - medium
+     - A magnitude rule applied to corr would turn -1.00 into 1.00 and pass a broken steering at +0.98.
+     - corr stays signed. Only ripple.miss, model.fc_err_pct and drift.fc_drift_pct are magnitudes.
+     - tests/test_pulse.py: a -0.95 pair passes and a +0.95 pair fails.
+   * - R17
+     - medium
+     - The last chain node has no next stage as load, so window 7 is short.
+     - Two tail stages follow T8.
+     - core bench at tt: windows 62.2 to 63.1 ps (benches/blocks.toml).
+   * - R18
+     - medium
+     - The CI budget was understated.
+     - Budget restated. The four seq runs start first. The EN-fall case ends the same seq run.
+     - The README's table of measured run times.
+
+Review of the plan as built
+---------------------------
+
+A reviewer who had no part in the design read the specification and the plan with the changes made while
+building it (windows formed in the driver, the data retimed in the analog top, lead and tail stages, the
+counter's own toggles). Nothing was simulated for the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R19
+     - high
+     - A falling-edge flop followed by a rising-edge retimer brings back the half-bit path of R10 and R14:
+       0.667 ns for the logic's clock tree, flop, buffer and the flop's setup.
+     - One kit flop on the buffered, ungated CLK_BIT rising edge takes DATA, launched by the logic on the
+       previous rising edge. The latency and the data rails' timing are unchanged.
+     - seq at tt: SEQ_R2. The flow's hold check at the fast corner is not built yet.
+   * - R20
+     - high
+     - With EN falling at any phase of the bit, the last pulse may leave after TX_EN falls, so "no pulse after
+       TX_EN falls" cannot hold at ss, where a pulse ends after the next clock edge.
+     - Pulses are judged by their launching clock edge: one is expected for every CLK_BIT rising edge from the
+       first after DONE and TX_EN rose to the last before TX_EN fell, and none for any other edge. Each slot is
+       centred on its pulse.
+     - tests/test_seq.py: pulses up to the fall of TX_EN are judged, and one after it is an error. seq at tt:
+       SEQ_R11
+   * - R21
+     - medium
+     - The energy budget was not redone for the driver's stacks and the S and R steps. Recomputed it reaches
+       5.4 to 6.2 pJ/b.
+     - None yet in the circuit. The figure is measured on the whole circuit.
+     - seq at tt: energy SEQ_ENERGY pJ/b, limit 6.
+   * - R22
+     - medium
+     - The count includes the ring's first edge and its stopping cycle, so it reads 0.4 to 1.6 above 60 f_ring,
+       and with TARGET 69 the search lands low.
+     - The ring is trimmed so that fc/f_ring is 7.04 at tt (a gate pair of 0.15u/0.13u on each ring node).
+       This also takes up the 2.5% by which the pulse's spectral centre lies below 1/(2 td).
+     - seq at tt: SEQ_FCERR
+   * - R23
+     - medium
+     - At ss_cold the starved stage has little headroom, so codes 0 and 63 may not bracket 8 GHz.
+     - Not fixed yet.
+     - seq at ss_cold railed at code 63 with CAL_ERR: the DAC span is short there. Listed in signoff/pending.
+   * - R24
+     - medium
+     - The idle data rails move in the gap between two pulses, so a rail not yet settled changes the first
+       half-cycle after a data change.
+     - Four more lead stages open window 0 0.25 ns later, so the rails settle before it.
+     - seq at tt: SEQ_R1
