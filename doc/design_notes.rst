@@ -167,9 +167,14 @@ Analog top
      - The odd windows were 20 ps longer than the even ones at the driver (53 against 73 ps), although the tap
        buffers' windows were within 3 ps. The S steps fell slower than they rose, and the R steps rose slower
        than they fell, in the last inverter of each step.
-     - The S drivers' NMOS widened from 4.5u to 6.5u and the R drivers' PMOS from 10u to 16u: windows within
-       about 3 ps of each other and 28 to 35 fC a pulse (precal deck at tt, alternating data). A faster idle
-       divider (2.0 or 2.7 kohm a leg) was tried first and left the charge a pulse unchanged.
+     - The S drivers' NMOS widened from 4.5u to 6.5u, the R drivers to 4u/14u, and the inverters before the R
+       drivers by half: windows within about 3 ps of each other and 6 fC a pulse (precal deck at tt,
+       alternating data). A faster idle divider (2.0 or 2.7 kohm a leg) was tried first and left the charge a
+       pulse unchanged.
+   * - With the R drivers at 4.5u/16u the windows were even, but the worst correlation at tt fell to -0.82.
+     - The larger R drivers slowed the R steps, so data-0 pulses left 11 ps after data-1 pulses (a phase of
+       0.09 cycle at 8 GHz).
+     - The inverters before the R drivers widened by half, which brings the two within 1 ps.
    * - The operating point failed at ss_hot with the whole circuit, even through ngspice's transient fallback.
      - Nodes with no DC path while their devices are off (stack inner nodes of the driver, dynamic nodes of
        the counter) leave the matrix near singular.

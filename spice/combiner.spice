@@ -25,12 +25,12 @@ Xtie0b_n s0a r0a VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 Xtie0b_p s0a r0a VDD VDD sg13_lv_pmos w=0.57u l=0.13u
 Xs0b_n s0b s0a VSS VSS sg13_lv_nmos w=1.4u l=0.13u ; fanout 3
 Xs0b_p s0b s0a VDD VDD sg13_lv_pmos w=3.1u l=0.13u
-Xr0b_n r0b r0a VSS VSS sg13_lv_nmos w=1.4u l=0.13u
-Xr0b_p r0b r0a VDD VDD sg13_lv_pmos w=3.1u l=0.13u
+Xr0b_n r0b r0a VSS VSS sg13_lv_nmos w=2.1u l=0.13u ; half as wide again as in S, so R keeps time with S despite its larger last stage
+Xr0b_p r0b r0a VDD VDD sg13_lv_pmos w=4.65u l=0.13u
 Xs0_n S0 s0b VSS VSS sg13_lv_nmos w=6.5u l=0.13u ng=2 ; S falls as fast as it rises, or even windows run 20 ps shorter than odd ones
 Xs0_p S0 s0b VDD VDD sg13_lv_pmos w=10u l=0.13u ng=4 ; fanout 3 into two finger gates, a balance capacitor and wire
-Xr0_n R0 r0b VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=2
-Xr0_p R0 r0b VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4 ; R rises as fast as it falls, for the same reason
+Xr0_n R0 r0b VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+Xr0_p R0 r0b VDD VDD sg13_lv_pmos w=14u l=0.13u ng=4 ; R rises as fast as it falls, for the same reason
 
 * step 1
 Xin1_n in1 TB1 VSS VSS sg13_lv_nmos w=0.58u l=0.13u
@@ -45,12 +45,12 @@ Xtie1b_n s1a r1a VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 Xtie1b_p s1a r1a VDD VDD sg13_lv_pmos w=0.57u l=0.13u
 Xs1b_n s1b s1a VSS VSS sg13_lv_nmos w=1.4u l=0.13u
 Xs1b_p s1b s1a VDD VDD sg13_lv_pmos w=3.1u l=0.13u
-Xr1b_n r1b r1a VSS VSS sg13_lv_nmos w=1.4u l=0.13u
-Xr1b_p r1b r1a VDD VDD sg13_lv_pmos w=3.1u l=0.13u
+Xr1b_n r1b r1a VSS VSS sg13_lv_nmos w=2.1u l=0.13u
+Xr1b_p r1b r1a VDD VDD sg13_lv_pmos w=4.65u l=0.13u
 Xs1_n S1 s1b VSS VSS sg13_lv_nmos w=6.5u l=0.13u ng=2
 Xs1_p S1 s1b VDD VDD sg13_lv_pmos w=10u l=0.13u ng=4
-Xr1_n R1 r1b VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=2
-Xr1_p R1 r1b VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
+Xr1_n R1 r1b VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+Xr1_p R1 r1b VDD VDD sg13_lv_pmos w=14u l=0.13u ng=4
 
 * step 2
 Xin2_n in2 TB2 VSS VSS sg13_lv_nmos w=0.58u l=0.13u
@@ -65,12 +65,12 @@ Xtie2b_n s2a r2a VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 Xtie2b_p s2a r2a VDD VDD sg13_lv_pmos w=0.57u l=0.13u
 Xs2b_n s2b s2a VSS VSS sg13_lv_nmos w=1.4u l=0.13u
 Xs2b_p s2b s2a VDD VDD sg13_lv_pmos w=3.1u l=0.13u
-Xr2b_n r2b r2a VSS VSS sg13_lv_nmos w=1.4u l=0.13u
-Xr2b_p r2b r2a VDD VDD sg13_lv_pmos w=3.1u l=0.13u
+Xr2b_n r2b r2a VSS VSS sg13_lv_nmos w=2.1u l=0.13u
+Xr2b_p r2b r2a VDD VDD sg13_lv_pmos w=4.65u l=0.13u
 Xs2_n S2 s2b VSS VSS sg13_lv_nmos w=6.5u l=0.13u ng=2
 Xs2_p S2 s2b VDD VDD sg13_lv_pmos w=10u l=0.13u ng=4
-Xr2_n R2 r2b VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=2
-Xr2_p R2 r2b VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
+Xr2_n R2 r2b VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+Xr2_p R2 r2b VDD VDD sg13_lv_pmos w=14u l=0.13u ng=4
 
 * step 3
 Xin3_n in3 TB3 VSS VSS sg13_lv_nmos w=0.58u l=0.13u
@@ -85,12 +85,12 @@ Xtie3b_n s3a r3a VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 Xtie3b_p s3a r3a VDD VDD sg13_lv_pmos w=0.57u l=0.13u
 Xs3b_n s3b s3a VSS VSS sg13_lv_nmos w=1.4u l=0.13u
 Xs3b_p s3b s3a VDD VDD sg13_lv_pmos w=3.1u l=0.13u
-Xr3b_n r3b r3a VSS VSS sg13_lv_nmos w=1.4u l=0.13u
-Xr3b_p r3b r3a VDD VDD sg13_lv_pmos w=3.1u l=0.13u
+Xr3b_n r3b r3a VSS VSS sg13_lv_nmos w=2.1u l=0.13u
+Xr3b_p r3b r3a VDD VDD sg13_lv_pmos w=4.65u l=0.13u
 Xs3_n S3 s3b VSS VSS sg13_lv_nmos w=6.5u l=0.13u ng=2
 Xs3_p S3 s3b VDD VDD sg13_lv_pmos w=10u l=0.13u ng=4
-Xr3_n R3 r3b VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=2
-Xr3_p R3 r3b VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
+Xr3_n R3 r3b VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+Xr3_p R3 r3b VDD VDD sg13_lv_pmos w=14u l=0.13u ng=4
 
 * step 4
 Xin4_n in4 TB4 VSS VSS sg13_lv_nmos w=0.58u l=0.13u
@@ -105,12 +105,12 @@ Xtie4b_n s4a r4a VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 Xtie4b_p s4a r4a VDD VDD sg13_lv_pmos w=0.57u l=0.13u
 Xs4b_n s4b s4a VSS VSS sg13_lv_nmos w=1.4u l=0.13u
 Xs4b_p s4b s4a VDD VDD sg13_lv_pmos w=3.1u l=0.13u
-Xr4b_n r4b r4a VSS VSS sg13_lv_nmos w=1.4u l=0.13u
-Xr4b_p r4b r4a VDD VDD sg13_lv_pmos w=3.1u l=0.13u
+Xr4b_n r4b r4a VSS VSS sg13_lv_nmos w=2.1u l=0.13u
+Xr4b_p r4b r4a VDD VDD sg13_lv_pmos w=4.65u l=0.13u
 Xs4_n S4 s4b VSS VSS sg13_lv_nmos w=6.5u l=0.13u ng=2
 Xs4_p S4 s4b VDD VDD sg13_lv_pmos w=10u l=0.13u ng=4
-Xr4_n R4 r4b VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=2
-Xr4_p R4 r4b VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
+Xr4_n R4 r4b VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+Xr4_p R4 r4b VDD VDD sg13_lv_pmos w=14u l=0.13u ng=4
 
 * step 5
 Xin5_n in5 TB5 VSS VSS sg13_lv_nmos w=0.58u l=0.13u
@@ -125,12 +125,12 @@ Xtie5b_n s5a r5a VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 Xtie5b_p s5a r5a VDD VDD sg13_lv_pmos w=0.57u l=0.13u
 Xs5b_n s5b s5a VSS VSS sg13_lv_nmos w=1.4u l=0.13u
 Xs5b_p s5b s5a VDD VDD sg13_lv_pmos w=3.1u l=0.13u
-Xr5b_n r5b r5a VSS VSS sg13_lv_nmos w=1.4u l=0.13u
-Xr5b_p r5b r5a VDD VDD sg13_lv_pmos w=3.1u l=0.13u
+Xr5b_n r5b r5a VSS VSS sg13_lv_nmos w=2.1u l=0.13u
+Xr5b_p r5b r5a VDD VDD sg13_lv_pmos w=4.65u l=0.13u
 Xs5_n S5 s5b VSS VSS sg13_lv_nmos w=6.5u l=0.13u ng=2
 Xs5_p S5 s5b VDD VDD sg13_lv_pmos w=10u l=0.13u ng=4
-Xr5_n R5 r5b VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=2
-Xr5_p R5 r5b VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
+Xr5_n R5 r5b VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+Xr5_p R5 r5b VDD VDD sg13_lv_pmos w=14u l=0.13u ng=4
 
 * step 6
 Xin6_n in6 TB6 VSS VSS sg13_lv_nmos w=0.58u l=0.13u
@@ -145,12 +145,12 @@ Xtie6b_n s6a r6a VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 Xtie6b_p s6a r6a VDD VDD sg13_lv_pmos w=0.57u l=0.13u
 Xs6b_n s6b s6a VSS VSS sg13_lv_nmos w=1.4u l=0.13u
 Xs6b_p s6b s6a VDD VDD sg13_lv_pmos w=3.1u l=0.13u
-Xr6b_n r6b r6a VSS VSS sg13_lv_nmos w=1.4u l=0.13u
-Xr6b_p r6b r6a VDD VDD sg13_lv_pmos w=3.1u l=0.13u
+Xr6b_n r6b r6a VSS VSS sg13_lv_nmos w=2.1u l=0.13u
+Xr6b_p r6b r6a VDD VDD sg13_lv_pmos w=4.65u l=0.13u
 Xs6_n S6 s6b VSS VSS sg13_lv_nmos w=6.5u l=0.13u ng=2
 Xs6_p S6 s6b VDD VDD sg13_lv_pmos w=10u l=0.13u ng=4
-Xr6_n R6 r6b VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=2
-Xr6_p R6 r6b VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
+Xr6_n R6 r6b VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+Xr6_p R6 r6b VDD VDD sg13_lv_pmos w=14u l=0.13u ng=4
 
 * step 7
 Xin7_n in7 TB7 VSS VSS sg13_lv_nmos w=0.58u l=0.13u
@@ -165,12 +165,12 @@ Xtie7b_n s7a r7a VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 Xtie7b_p s7a r7a VDD VDD sg13_lv_pmos w=0.57u l=0.13u
 Xs7b_n s7b s7a VSS VSS sg13_lv_nmos w=1.4u l=0.13u
 Xs7b_p s7b s7a VDD VDD sg13_lv_pmos w=3.1u l=0.13u
-Xr7b_n r7b r7a VSS VSS sg13_lv_nmos w=1.4u l=0.13u
-Xr7b_p r7b r7a VDD VDD sg13_lv_pmos w=3.1u l=0.13u
+Xr7b_n r7b r7a VSS VSS sg13_lv_nmos w=2.1u l=0.13u
+Xr7b_p r7b r7a VDD VDD sg13_lv_pmos w=4.65u l=0.13u
 Xs7_n S7 s7b VSS VSS sg13_lv_nmos w=6.5u l=0.13u ng=2
 Xs7_p S7 s7b VDD VDD sg13_lv_pmos w=10u l=0.13u ng=4
-Xr7_n R7 r7b VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=2
-Xr7_p R7 r7b VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
+Xr7_n R7 r7b VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+Xr7_p R7 r7b VDD VDD sg13_lv_pmos w=14u l=0.13u ng=4
 
 * step 8
 Xin8_n in8 TB8 VSS VSS sg13_lv_nmos w=0.58u l=0.13u
@@ -185,12 +185,12 @@ Xtie8b_n s8a r8a VSS VSS sg13_lv_nmos w=0.4u l=0.13u
 Xtie8b_p s8a r8a VDD VDD sg13_lv_pmos w=0.57u l=0.13u
 Xs8b_n s8b s8a VSS VSS sg13_lv_nmos w=1.4u l=0.13u
 Xs8b_p s8b s8a VDD VDD sg13_lv_pmos w=3.1u l=0.13u
-Xr8b_n r8b r8a VSS VSS sg13_lv_nmos w=1.4u l=0.13u
-Xr8b_p r8b r8a VDD VDD sg13_lv_pmos w=3.1u l=0.13u
+Xr8b_n r8b r8a VSS VSS sg13_lv_nmos w=2.1u l=0.13u
+Xr8b_p r8b r8a VDD VDD sg13_lv_pmos w=4.65u l=0.13u
 Xs8_n S8 s8b VSS VSS sg13_lv_nmos w=6.5u l=0.13u ng=2
 Xs8_p S8 s8b VDD VDD sg13_lv_pmos w=10u l=0.13u ng=4
-Xr8_n R8 r8b VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=2
-Xr8_p R8 r8b VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
+Xr8_n R8 r8b VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
+Xr8_p R8 r8b VDD VDD sg13_lv_pmos w=14u l=0.13u ng=4
 
 * wire loads
 Xwire_s0 S0 VSS cparasitic c=3f

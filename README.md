@@ -15,7 +15,7 @@ sets the stage delay, so the centre frequency is calibrated between packets with
  +------------------+       | chain: lead, 8 stages, TB0..TB8 ----------------+--> combiner --> driver --> OUT
  CLK_BIT -> buffer -> gate ->| ring: 6 stages + stage_en, RCLK ---------------+--> ripple8   S, R  ^  (MIM, 50 ohm)
                      ^ TX_EN +------^-----------------------------------------+        |       D1, D0 |
- DATA -> flop on the falling edge of CLK_BIT -----------------------------------------------------------+
+ DATA -> flop on the rising edge of CLK_BIT ------------------------------------------------------------+
                             RING_EN    CNT_CLR ---------------------------------------+
  CLK_REF, EN, TARGET[7:0], PRBS_EN, DIN, Q[7:0] --> logic --> B[5:0], RING_EN, CNT_CLR, TX_EN, DATA, DONE, CAL_ERR
 ```
@@ -73,7 +73,7 @@ Two blocks have ports that differ from the first plan, because the windows are f
 | folder | contents |
 |---|---|
 | spice/ | one subcircuit a file: stage, stage_en, tapbuf, bias, core, dac6, combiner, driver, ripple8, mimza_analog |
-| benches/ | ngspice decks (seq, precal, ratio, ripple and the block benches core, dac, counter, pulse) and the logic bench |
+| benches/ | ngspice decks of the locked rows (seq, precal, ratio, ripple), the block benches (core, dac, counter, pulse) with their own configuration blocks.toml, and the logic bench |
 | rtl/ | mimza_cal, mimza_txen, mimza_prbs, mimza_logic and the d_cosim wrapper mimza_cosim |
 | mimza/ | the Python measurement of the decks' records |
 | tests/ | Python tests; cases/ holds the inputs written here |
