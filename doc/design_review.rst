@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading the specification, the locked limits and the
 plan, and each fault found was fixed in the plan. Three later reviews followed: a second reading of the plan, a
 review of the changed plan, and a review of the plan as built, in which the windows are formed in the driver.
-Every finding is listed here with the run or test that covers it. Figures come from schematic simulation at the
-corner named, in the runs named, by ``signoff sim signoff/mimza.toml BENCH --corner CORNER``. A finding whose
-covering run has not been made says so.
+Every finding is listed here with the run or test that covers it. Figures come from schematic simulation in
+the whole ``signoff run signoff/mimza.toml`` of this revision, at the corner named, unless another run is named.
+A finding whose covering run has not been made says so.
 
 First review
 ------------
@@ -27,30 +27,30 @@ First review
      - No latch. A kit flop in the analog top takes DATA on a clock edge outside the pulse, and the data rails
        switch between the last window of one pulse and the first window of the next (now on the rising edge,
        see R19).
-     - seq at tt: SEQ_R1
+     - seq at tt: DATA_R moves 0.23 ns after window 7 closes and 0.59 ns before the next window 0 opens; the data rails (D1) 0.44 ns after and 0.36 ns before.
    * - R2
      - high
      - Pulses go out at trial codes during calibration, and DONE crosses into the bit clock domain without a
        synchroniser.
      - TX_EN is DONE through two CLK_BIT flops and gates CLK_BIT in a kit clock gate. The PRBS starts from all
        ones and escapes from all zeros.
-     - seq at tt judges every bit slot from t = 0: SEQ_R2. Logic bench: DONE at six phases of CLK_BIT.
+     - seq at tt judges every bit slot from t = 0: no pulse before TX_EN, and all 47 bits sent while TX_EN was high are right (errors 0).. Logic bench: DONE at six phases of CLK_BIT.
    * - R3
      - high
      - The ripple counter's clock pin and outside wires load one ring node more than any chain tap, so the ring
        runs slow and the calibrated chain fast.
      - One tapbuf on every chain tap and every ring node. The counter hangs on a ring tapbuf, and each other
        ring tapbuf drives one kit inverter, like a combiner input.
-     - ratio at tt with RCLK loaded by ripple8: 7.037, an offset of +0.52% from 7.00, after the ring trim of
-       R22. Without the trim it read 6.882 (-1.7%).
+     - ratio at tt with RCLK loaded by ripple8, nominal devices (``signoff sim ... ratio --corner tt --samples 0``):
+       7.037, an offset of +0.52% from 7.00, after the ring trim of R22. Without the trim it read 6.882 (-1.7%).
    * - R4
      - medium
      - The counter clear released on the edge that starts the ring loses the first count at ss, and a ring
        stopped mid-cycle makes a runt.
      - CNT_CLR is released on the falling CLK_REF edge 5 ns before RING_EN rises. A flop in the core stops
        the ring only after a whole cycle.
-     - ripple at tt, code 63: 73 ring cycles after the clear, 73 counted, miss 0, so the first cycle after the
-       clear and the last before the stop are both counted. The other corners are not judged here.
+     - ripple, code 63: 73 ring cycles after the clear and 73 counted at tt, 55 at ss_cold, 54 at ss_hot, 92 at
+       ff_cold, miss 0 at each, so the first cycle after the clear and the last before the stop are counted.
    * - R5
      - medium
      - With IREF absent every count is 0, the code walks to 63 and DONE still rises. A DAC span short of a
@@ -64,25 +64,25 @@ First review
      - A per-stage mismatch of 2.5% gives 1.3 to 1.6% sigma on the ratio, so the worst of 20 samples misses 4%
        in 8 to 30% of seeds.
      - Stage current sources sized for about 1% per edge, and a bias time constant of 1.7 ns at tt.
-     - ratio over 20 samples at tt: RATIO_SAMPLES
+     - ratio over 20 samples at tt: not met. Of 20 samples, 13 lie between 6.80 and 7.23, one reads 7.281, one pulse is broken (two windows merged, fc read as 1.07 GHz) and five are refused because a kick from the next bit's data rails stays in the slot's tail. The tap-to-driver path has five small gates, not two, and the finding stands open in signoff/pending.
    * - R7
      - medium
      - The benches and faults add up to more CI time than the budget.
      - A CI table in core-minutes, faults aimed at short benches, a ring-only search for drift, the chain gated
        during calibration, each bench's time limit from its measured run.
-     - Measured run times and the core-minutes table in the README. The seq run takes SEQ_MINUTES minutes a
-       corner, over the 15 aimed at.
+     - Measured run times and the core-minutes table in the README: seq takes 46 minutes at tt and 56 at
+       ff_cold, against the 15 aimed at, and the whole check 236 core-minutes. Not met on a 2-core machine.
    * - R8
      - medium
      - The counter was timed only at ff_cold, while code 63 runs 1.3 to 1.6 GHz at every corner and kit flops
        fall short near 1.6 GHz at ss.
      - ripple8 has its own TSPC first bit and static toggles, and is timed at every corner.
-     - ripple at tt (above). The other corners are not judged here.
+     - ripple at all four corners (R4): miss 0.
    * - R9
      - low
      - The centre frequency budget counted half a DAC step where the search lands up to a whole step low.
      - Budget rewritten: -1.9% to +0.6% from counting and step, 1.5% tracking, 1% definition.
-     - seq at tt: fc_err_cal SEQ_FCERR. precal at tt (code 32, before calibration): -2.76%.
+     - seq at tt: fc_err_cal -1.08% (7.914 GHz at code 35). precal at tt (code 32, before calibration): -3.05%.
 
 Second reading
 --------------
@@ -105,7 +105,7 @@ Four cases found by reading the plan and the specification, without simulation.
        unclocked.
      - DATA is registered after the PRBS/DIN multiplexer on the rising edge of CLK_BIT, and the analog flop
        takes it on the next rising edge, a whole bit later (R19). DIN has its setup and hold to the rising edge.
-     - seq at tt with the logic's outputs 0.3 ns after the clock edge: SEQ_R2. The flow, which is to constrain
+     - seq at tt with the logic's outputs 0.3 ns after the clock edge: no pulse before TX_EN, and all 47 bits sent while TX_EN was high are right (errors 0).. The flow, which is to constrain
        DATA to the analog flop's rising edge with both clock delays and the derate, is not built yet.
    * - R11
      - medium
@@ -114,7 +114,7 @@ Four cases found by reading the plan and the specification, without simulation.
      - A finished calibration keeps its code while EN is low, and 32 is loaded only when the next calibration
        starts (or at power-up with EN low). TX_EN is cleared at once when EN falls.
      - Logic bench case with EN falling while sending. seq ends with EN falling 0.1 ns after a bit clock edge:
-       SEQ_R11
+       the pulse of the last edge before TX_EN fell is judged with the others, and no pulse follows it (errors 0).
    * - R12
      - medium
      - ripple.miss, model.fc_err_pct and drift.fc_drift_pct have only a maximum, so a signed negative error
@@ -192,7 +192,7 @@ counter's own toggles). Nothing was simulated for the review.
        0.667 ns for the logic's clock tree, flop, buffer and the flop's setup.
      - One kit flop on the buffered, ungated CLK_BIT rising edge takes DATA, launched by the logic on the
        previous rising edge. The latency and the data rails' timing are unchanged.
-     - seq at tt: SEQ_R2. The flow's hold check at the fast corner is not built yet.
+     - seq at tt: no pulse before TX_EN, and all 47 bits sent while TX_EN was high are right (errors 0).. The flow's hold check at the fast corner is not built yet.
    * - R20
      - high
      - With EN falling at any phase of the bit, the last pulse may leave after TX_EN falls, so "no pulse after
@@ -201,20 +201,20 @@ counter's own toggles). Nothing was simulated for the review.
        first after DONE and TX_EN rose to the last before TX_EN fell, and none for any other edge. Each slot is
        centred on its pulse.
      - tests/test_seq.py: pulses up to the fall of TX_EN are judged, and one after it is an error. seq at tt:
-       SEQ_R11
+       the pulse of the last edge before TX_EN fell is judged with the others, and no pulse follows it (errors 0).
    * - R21
      - medium
      - The energy budget was not redone for the driver's stacks and the S and R steps. Recomputed it reaches
        5.4 to 6.2 pJ/b.
      - None yet in the circuit. The figure is measured on the whole circuit.
-     - seq at tt: energy SEQ_ENERGY pJ/b, limit 6.
+     - seq at tt: energy 5.55 pJ/b, limit 6.
    * - R22
      - medium
      - The count includes the ring's first edge and its stopping cycle, so it reads 0.4 to 1.6 above 60 f_ring,
        and with TARGET 69 the search lands low.
      - The ring is trimmed so that fc/f_ring is 7.04 at tt (a gate pair of 0.15u/0.13u on each ring node).
        This also takes up the 2.5% by which the pulse's spectral centre lies below 1/(2 td).
-     - seq at tt: SEQ_FCERR
+     - seq at tt: -1.08% (7.914 GHz at code 35)
    * - R23
      - medium
      - At ss_cold the starved stage has little headroom, so codes 0 and 63 may not bracket 8 GHz.
@@ -225,4 +225,4 @@ counter's own toggles). Nothing was simulated for the review.
      - The idle data rails move in the gap between two pulses, so a rail not yet settled changes the first
        half-cycle after a data change.
      - Four more lead stages open window 0 0.25 ns later, so the rails settle before it.
-     - seq at tt: SEQ_R1
+     - seq at tt: DATA_R moves 0.23 ns after window 7 closes and 0.59 ns before the next window 0 opens; the data rails (D1) 0.44 ns after and 0.36 ns before.

@@ -22,7 +22,36 @@ sets the stage delay, so the centre frequency is calibrated between packets with
 
 ## Results
 
-No figure is signed off yet. The open rows, each with its latest figure, are listed in signoff/pending.
+Figures from the schematic (no layout is drawn yet), from `signoff run signoff/mimza.toml` as CI runs it, on this
+revision. Only SIGNOFF PASS is a sign-off; this revision ends SIGNOFF OPEN, and every row not met stands in
+signoff/pending with its figure and reason.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | state |
+|---|---|---|---|---|---|---|
+| fc_cal, calibrated centre frequency | 7.6 to 8.4 GHz | 7.914 | CAL_ERR | CAL_ERR | 7.845 | open |
+| fc_err_cal, error after calibration | reported | -1.08% | CAL_ERR | CAL_ERR | -1.94% | reported |
+| fc_err_precal, error at code 32 | reported | -3.05% | refused | refused | +18.0% | reported |
+| bw, -10 dB bandwidth | at least 2.5 GHz | 3.00 | CAL_ERR | CAL_ERR | 3.00 | open |
+| f_low, lower -10 dB point | at least 6 GHz | 6.41 | CAL_ERR | CAL_ERR | 6.34 | open |
+| f_high, upper -10 dB point | at most 10 GHz | 9.41 | CAL_ERR | CAL_ERR | 9.35 | open |
+| cal_time, DONE after EN | at most 600 ns | 505 | CAL_ERR | CAL_ERR | 505 | open |
+| corr, worst data-1 against data-0 | at most -0.9 | -0.986 | CAL_ERR | CAL_ERR | -0.916 | open |
+| vpp, smallest pulse into 50 ohm | at least 100 mV (ss) | 133 | CAL_ERR | CAL_ERR | 248 | open |
+| energy | at most 6 pJ/b (tt) | 5.55 | | | 7.11 | met |
+| main_tt, wrong, missing or extra pulses | 0 (tt) | 0 | | | | met |
+| main, the same at every corner | 0 | 0 | 1000 | 1000 | 0 | open |
+| ratio, fc/f_ring, worst of 20 samples | 6.72 to 7.28 | 7.037 nominal; see below | | | | open |
+| ripple, cycles missed at code 63 | 0 | 0 | 0 | 0 | 0 | met |
+| logic_bench, logic_reset | 0 | 0, 0 | | | | met |
+
+CAL_ERR: the search ended at code 63 with the ring still below TARGET, so no pulse was sent and the row has no
+figure. Refused: the post step refused the record, because a pulse had not decayed inside its slot. The ratio
+row's 20 mismatch samples give 13 values from 6.80 to 7.23 and one of 7.281, one pulse broken by mismatch, and
+five records refused as not decayed; the details are in signoff/pending. The energy at ff_cold is printed only;
+the row is set at tt. The model, the flow and the drawn core are not built yet.
+
+At ss_cold and ss_hot the search reaches code 63 with the replica ring still short of TARGET, so the logic raises
+CAL_ERR, as it must. At ff_cold it lands at code 3. The DAC's span is too narrow for the process spread.
 
 ## Set-up and use
 
@@ -41,6 +70,42 @@ PyPI), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command
 to the specification's locked limits in signoff/mimza.limits.toml. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI
 prints.
+
+## Operation
+
+EN rising starts a calibration. The logic counts the replica ring over six reference cycles (60 ns) for each of
+the six DAC bits, from bit 5 down, and raises DONE about 505 ns after EN. TARGET = 69 puts the centre frequency
+at 8 GHz. TX_EN follows DONE through two CLK_BIT flops, and from then on every rising CLK_BIT edge launches one
+pulse, whose polarity is the bit that the logic launched on the edge before (the PRBS7 stream with PRBS_EN
+high, else DIN, which is taken on the rising edge of CLK_BIT). EN falling clears DONE and TX_EN at once; the
+pulse of the current bit still leaves, and the code is held until the next calibration starts. If the search
+ends railed with its count on the wrong side of TARGET, CAL_ERR rises and no pulse is sent.
+
+The DAC's reference node carries about 7.5 pF of source gates fed by IREF alone, so it settles within about
+150 ns of power-up. EN should rise after that.
+
+## Run times
+
+Each ngspice run takes one thread. Times are wall-clock minutes of one run inside a whole `signoff run` on an
+8-core machine, where eight runs share the cores.
+
+| bench | runs | minutes a run | core-minutes |
+|---|---|---|---|
+| seq | 4 corners | 46 (tt), 26 (ss_hot), 32 (ss_cold), 56 (ff_cold) | 160 |
+| ratio | 20 mismatch samples at tt | 2 to 3.5 | 58 |
+| ripple | 4 corners | 2.7 | 11 |
+| precal | 4 corners | 1.5 to 2.2 | 7 |
+| logic | 1 | under 0.1 | 0 |
+| Python tests and build | 1 | 0.3 | 0 |
+| total | | | 236 |
+
+The sequence bench takes far longer than the 12 to 15 minutes aimed at: about 46 minutes at tt, 31 more than the aim. It simulates 600 ns
+of the whole circuit on transistors with the logic in Icarus, and its time step is held at 5 ps or less,
+because the spectrum of the pulses is taken from the record. Calibration is 510 ns of the 600, and in it the
+ring, counter, DAC, bias and logic all run, though only the ring switches fast. At the slow corners the run is
+shorter because no pulse is sent after CAL_ERR. On 8 cores the whole check took 56 minutes, set by
+the longest seq run. On 2 cores it would take about 120 minutes, the limit of a CI run, so the seq bench has to
+become faster before the project can move to a 2-core machine.
 
 ## Ports
 
