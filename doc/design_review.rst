@@ -34,7 +34,8 @@ First review
        synchroniser.
      - TX_EN is DONE through two CLK_BIT flops and gates CLK_BIT in a kit clock gate. The PRBS starts from all
        ones and escapes from all zeros.
-     - seq at tt judges every bit slot from t = 0: no pulse before TX_EN, and all 47 bits sent while TX_EN was high are right (errors 0).. Logic bench: DONE at six phases of CLK_BIT.
+     - seq at tt judges every bit slot from t = 0: no pulse before TX_EN, and all 47 bits sent while TX_EN was
+       high are right (errors 0). Logic bench: DONE at six phases of CLK_BIT.
    * - R3
      - high
      - The ripple counter's clock pin and outside wires load one ring node more than any chain tap, so the ring
@@ -105,8 +106,9 @@ Four cases found by reading the plan and the specification, without simulation.
        unclocked.
      - DATA is registered after the PRBS/DIN multiplexer on the rising edge of CLK_BIT, and the analog flop
        takes it on the next rising edge, a whole bit later (R19). DIN has its setup and hold to the rising edge.
-     - seq at tt with the logic's outputs 0.3 ns after the clock edge: no pulse before TX_EN, and all 47 bits sent while TX_EN was high are right (errors 0).. The flow, which is to constrain
-       DATA to the analog flop's rising edge with both clock delays and the derate, is not built yet.
+     - seq at tt with the logic's outputs 0.3 ns after the clock edge: no pulse before TX_EN, and all 47 bits
+       sent while TX_EN was high are right (errors 0). The flow, which is to constrain DATA to the analog
+       flop's rising edge with both clock delays and the derate, is not built yet.
    * - R11
      - medium
      - EN falling while sending reset the code to 32 together with DONE, so the last pulses of a packet went
@@ -192,7 +194,8 @@ counter's own toggles). Nothing was simulated for the review.
        0.667 ns for the logic's clock tree, flop, buffer and the flop's setup.
      - One kit flop on the buffered, ungated CLK_BIT rising edge takes DATA, launched by the logic on the
        previous rising edge. The latency and the data rails' timing are unchanged.
-     - seq at tt: no pulse before TX_EN, and all 47 bits sent while TX_EN was high are right (errors 0).. The flow's hold check at the fast corner is not built yet.
+     - seq at tt: no pulse before TX_EN, and all 47 bits sent while TX_EN was high are right (errors 0). The
+       flow's hold check at the fast corner is not built yet.
    * - R20
      - high
      - With EN falling at any phase of the bit, the last pulse may leave after TX_EN falls, so "no pulse after
