@@ -2,6 +2,7 @@ pulse: combiner and driver from the core's tap buffers to 50 ohm
 
 .include ../spice/tapbuf.spice
 .include ../spice/combiner.spice
+.include ../spice/combstep.spice
 .include ../spice/driver.spice
 
 .param tbit={4n/3} tstage=62.5p ramp=60p edge=30p tfirst=0.3n tdata=0.9n tstop={tfirst+9*tbit+0.9n}

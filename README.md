@@ -137,7 +137,7 @@ Two blocks have ports that differ from the first plan, because the windows are f
 
 | folder | contents |
 |---|---|
-| spice/ | one subcircuit a file: stage, stage_en, tapbuf, bias, core, dac6, combiner, driver, ripple8, mimza_analog |
+| spice/ | one subcircuit a file: stage, stage_en, tapbuf, bias, core, dac6, combiner, combstep (one step of the combiner), driver, ripple8, mimza_analog |
 | benches/ | ngspice decks of the locked rows (seq, precal, ratio, ripple), the block benches (core, dac, counter, pulse) with their own configuration blocks.toml, and the logic bench |
 | rtl/ | mimza_cal, mimza_txen, mimza_prbs, mimza_logic and the d_cosim wrapper mimza_cosim |
 | mimza/ | the Python measurement of the decks' records |
