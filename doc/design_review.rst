@@ -27,7 +27,8 @@ First review
      - No latch. A kit flop in the analog top takes DATA on a clock edge outside the pulse, and the data rails
        switch between the last window of one pulse and the first window of the next (now on the rising edge,
        see R19).
-     - seq at tt: DATA_R moves 0.23 ns after window 7 closes and 0.59 ns before the next window 0 opens; the data rails (D1) 0.44 ns after and 0.36 ns before.
+     - seq at tt: DATA_R moves 0.23 ns after window 7 closes and 0.59 ns before the next window 0 opens; the data
+       rails (D1) 0.44 ns after and 0.36 ns before.
    * - R2
      - high
      - Pulses go out at trial codes during calibration, and DONE crosses into the bit clock domain without a
@@ -65,7 +66,10 @@ First review
      - A per-stage mismatch of 2.5% gives 1.3 to 1.6% sigma on the ratio, so the worst of 20 samples misses 4%
        in 8 to 30% of seeds.
      - Stage current sources sized for about 1% per edge, and a bias time constant of 1.7 ns at tt.
-     - ratio over 20 samples at tt: not met. Of 20 samples, 13 lie between 6.80 and 7.23, one reads 7.281, one pulse is broken (two windows merged, fc read as 1.07 GHz) and five are refused because a kick from the next bit's data rails stays in the slot's tail. The tap-to-driver path has five small gates, not two, and the finding stands open in signoff/pending.
+     - ratio over 20 samples at tt: not met. Of 20 samples, 13 lie between 6.80 and 7.23, one reads 7.281, one
+       pulse is broken (two windows merged, fc read as 1.07 GHz) and five are refused because a kick from the next
+       bit's data rails stays in the slot's tail. The tap-to-driver path has five small gates, not two, and the
+       finding stands open in signoff/pending.
    * - R7
      - medium
      - The benches and faults add up to more CI time than the budget.
@@ -228,4 +232,5 @@ counter's own toggles). Nothing was simulated for the review.
      - The idle data rails move in the gap between two pulses, so a rail not yet settled changes the first
        half-cycle after a data change.
      - Four more lead stages open window 0 0.25 ns later, so the rails settle before it.
-     - seq at tt: DATA_R moves 0.23 ns after window 7 closes and 0.59 ns before the next window 0 opens; the data rails (D1) 0.44 ns after and 0.36 ns before.
+     - seq at tt: DATA_R moves 0.23 ns after window 7 closes and 0.59 ns before the next window 0 opens; the data
+       rails (D1) 0.44 ns after and 0.36 ns before.

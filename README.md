@@ -99,13 +99,13 @@ Each ngspice run takes one thread. Times are wall-clock minutes of one run insid
 | Python tests and build | 1 | 0.3 | 0 |
 | total | | | 236 |
 
-The sequence bench takes far longer than the 12 to 15 minutes aimed at: about 46 minutes at tt, 31 more than the aim. It simulates 600 ns
-of the whole circuit on transistors with the logic in Icarus, and its time step is held at 5 ps or less,
-because the spectrum of the pulses is taken from the record. Calibration is 510 ns of the 600, and in it the
-ring, counter, DAC, bias and logic all run, though only the ring switches fast. At the slow corners the run is
-shorter because no pulse is sent after CAL_ERR. On 8 cores the whole check took 56 minutes, set by
-the longest seq run. On 2 cores it would take about 120 minutes, the limit of a CI run, so the seq bench has to
-become faster before the project can move to a 2-core machine.
+The sequence bench takes far longer than the 12 to 15 minutes aimed at: about 46 minutes at tt, 31 more than the
+aim. It simulates 600 ns of the whole circuit on transistors with the logic in Icarus, and its time step is held at
+5 ps or less, because the spectrum of the pulses is taken from the record. Calibration is 510 ns of the 600, and in
+it the ring, counter, DAC, bias and logic all run, though only the ring switches fast. At the slow corners the run
+is shorter because no pulse is sent after CAL_ERR. On 8 cores the whole check took 56 minutes, set by the longest
+seq run. On 2 cores it would take about 120 minutes, the limit of a CI run, so the seq bench has to become faster
+before the project can move to a 2-core machine.
 
 ## Ports
 
