@@ -1,7 +1,7 @@
 .subckt combstep VDD VSS TB S R
 * one step of the combiner: a tap buffer's edge split into the S step and its complement R, for one driver stack
 Xin_n in TB VSS VSS sg13_lv_nmos w=0.58u l=0.13u ; gate area of the kit inv_1 that loads every ring tap
-Xin_p in TB VDD VDD sg13_lv_pmos w=1.28u l=0.13u ; 2.2 times the nmos in every inverter here, for equal rise and fall
+Xin_p in TB VDD VDD sg13_lv_pmos w=1.28u l=0.13u ; 2.2 times the nmos, for equal rise and fall, here and in the split, sb and rb inverters; ties and last stages are sized apart
 Xsplit_n sa in VSS VSS sg13_lv_nmos w=0.55u l=0.13u ; phase splitter: inverter, pass gate and tie sized together for skew under 2 ps at every corner
 Xsplit_p sa in VDD VDD sg13_lv_pmos w=1.25u l=0.13u
 Xpass_n in VDD ra VSS sg13_lv_nmos w=0.75u l=0.13u
