@@ -28,7 +28,7 @@ Vring ring_source 0 PWL(0 0 {ring_on} 0 {ring_on+30p} {vdd} {ring_off} {vdd} {ri
 Rring ring_source ring_in 50
 Xring RING_EN ring_in vdd 0 sg13g2_buf_2
 
-Xdut vdd 0 ibias CLKG RING_EN TB0 TB1 TB2 TB3 TB4 TB5 TB6 TB7 TB8 RCLK core
+Xdut vdd 0 ibias CLKG RING_EN TB0 TB1 TB2 TB3 TB4 TB5 TB6 TB7 TB8 RCLK HALF core
 
 * next stages: combiner inputs and the counter's first flop
 Xload0 load0 TB0 vdd 0 sg13g2_inv_1

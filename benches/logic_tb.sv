@@ -8,10 +8,11 @@ module logic_tb;
   logic       clk_ref = 0;
   logic       clk_bit = 0;
   logic       en;
-  logic [7:0] target = 8'd69;
+  logic [7:0] target = 8'd71;
   logic       prbs_en = 1;
   logic       din = 0;
   logic [7:0] count = 0;
+  logic       half;
   logic [5:0] code;
   logic       ring_en, cnt_clr, tx_en, data, done, cal_err;
 
@@ -22,11 +23,11 @@ module logic_tb;
   int  checks = 0;
   bit  watching = 0;
   real bit_phase = 0.0;
+  time t_last;
 
   // ring stand-in: f(code) = f32 (75 + code) / 107, with f32 set by each case
   real f32_ghz = 8.0 / 7.0;
   bit  ring_dead = 0;
-  logic ring_clk = 0;
 
   always #(REF_PERIOD / 2) clk_ref = ~clk_ref;
 
@@ -39,21 +40,45 @@ module logic_tb;
     return 1000.0 / (f32_ghz * (75.0 + c) / 107.0);
   endfunction
 
-  // the ring stops on a whole cycle once ring_en falls
+  // the ring as the core runs it: the stop tap r4 falls half a period after the start and
+  // every period after, the counter counts its falls, and the ring stops on the first fall
+  // after ring_en falls; r4 then rises once more
+  logic r4 = 1;
+  logic half_first;
   always @(posedge ring_en) begin
+    real start, period;
+    int  k;
+    start = $realtime;
+    period = ring_period_ps(code);
     if (!ring_dead) begin
-      while (ring_en) begin
-        #(ring_period_ps(code) / 2);
-        ring_clk = 1;
-        #(ring_period_ps(code) / 2);
-        ring_clk = 0;
+      for (k = 0; ; k++) begin
+        #(start + (k + 0.5) * period - $realtime);
+        r4 = 0;
+        if (!ring_en) break;
+        #(start + (k + 1.0) * period - $realtime);
+        r4 = 1;
       end
+      #(period / 4);
+      r4 = 1;
     end
   end
 
-  always @(posedge ring_clk or posedge cnt_clr)
+  // the two half-cycle flops, reset with the stop flop while ring_en is high
+  always @(posedge r4 or posedge ring_en)
+    if (ring_en) {half, half_first} <= 2'b00;
+    else {half, half_first} <= {half_first, 1'b1};
+
+  always @(negedge r4 or posedge cnt_clr)
     if (cnt_clr) count <= 0;
     else count <= count + 1;
+
+  // both values of the half-cycle flop must be met by the search
+  int reads_half [2] = '{0, 0};
+  always @(negedge ring_en)
+    if (!ring_dead) begin
+      #(REF_PERIOD / 2);
+      if (half === 1'b0 || half === 1'b1) reads_half[half]++;
+    end
 
   task automatic check(input bit ok, input string what);
     checks++;
@@ -75,15 +100,17 @@ module logic_tb;
       $display("UNKNOWN %0t: %b", $time, {code, ring_en, cnt_clr, tx_en, data, done, cal_err});
     end
 
-  function automatic int cycles_in_window(input logic [5:0] c);
-    return ring_dead ? 0 : $ceil(6.0 * REF_PERIOD / ring_period_ps(c));
+  // falls at (k + 1/2) T from the start, the stop on the first after the window of 3 reference
+  // cycles, and one half cycle less when r4 rose between the window's end and the stop
+  function automatic int halves_in_window(input logic [5:0] c);
+    return ring_dead ? 0 : $floor(2.0 * 3.0 * REF_PERIOD / ring_period_ps(c)) + 2;
   endfunction
 
   // highest code whose count stays below target
   function automatic int expected_code();
     int best = -1;
     for (int c = 0; c < 64; c++)
-      if (cycles_in_window(c) < target) best = c;
+      if (halves_in_window(c) < target) best = c;
     return best;
   endfunction
 
@@ -110,6 +137,7 @@ module logic_tb;
     join_any
     disable fork;
     t_done = $time - t_en;
+    t_last = t_done;
   endtask
 
   task automatic run_case(input real f32, input bit dead, input logic [7:0] tgt, input string name);
@@ -124,7 +152,7 @@ module logic_tb;
     want = expected_code();
     rail = dead || want <= 0 || want >= 63;
     check(finished, {name, ": calibration ended"});
-    check(t_done <= 600_000, $sformatf("%s: done within 600 ns (%0d ps)", name, t_done));
+    check(t_done <= 330_000, $sformatf("%s: done within 330 ns (%0d ps)", name, t_done));
     if (rail) begin
       check(cal_err && !done, {name, ": railed or dead search raises cal_err"});
       repeat (6) @(posedge clk_bit);
@@ -179,46 +207,67 @@ module logic_tb;
     check(!unknown({code, ring_en, cnt_clr, tx_en, data, done, cal_err}), "outputs known after reset");
     check(code == 32 && !ring_en && !done && !cal_err && !tx_en, "reset state");
 
-    run_case(8.0 / 7.0, 0, 8'd69, "nominal");
+    run_case(8.0 / 7.0, 0, 8'd71, "nominal");
     check_stream("nominal");
     stop_packet("nominal");
 
-    run_case(8.0 / 7.0 * 1.12, 0, 8'd69, "fast");
+    run_case(8.0 / 7.0 * 1.12, 0, 8'd71, "fast");
     check_stream("fast");
     stop_packet("fast");
 
-    run_case(8.0 / 7.0 * 0.85, 0, 8'd69, "slow");
+    run_case(8.0 / 7.0 * 0.85, 0, 8'd71, "slow");
     check_stream("slow");
     stop_packet("slow");
 
     run_case(8.0 / 7.0, 0, 8'd60, "target 60");
     stop_packet("target 60");
 
-    run_case(8.0 / 7.0 * 0.55, 0, 8'd69, "too slow");
+    // targets one half cycle apart, so the search ends on each value of the half-cycle flop
+    for (int t = 64; t < 78; t++) begin
+      run_case(8.0 / 7.0 * 1.03, 0, t[7:0], $sformatf("target %0d", t));
+      stop_packet($sformatf("target %0d", t));
+    end
+
+    run_case(8.0 / 7.0 * 0.55, 0, 8'd71, "too slow");
     en = 0;
     repeat (4) @(posedge clk_ref);
 
-    run_case(8.0 / 7.0 * 1.6, 0, 8'd69, "too fast");
+    run_case(8.0 / 7.0 * 1.6, 0, 8'd71, "too fast");
     en = 0;
     repeat (4) @(posedge clk_ref);
 
-    run_case(8.0 / 7.0, 1, 8'd69, "dead ring");
+    run_case(8.0 / 7.0, 1, 8'd71, "dead ring");
+    check(t_last <= 80_000, $sformatf("dead ring: cal_err after the first window (%0d ps)", t_last));
     en = 0;
     repeat (4) @(posedge clk_ref);
 
     // en dropped in the middle of a search, then a whole calibration
     f32_ghz = 8.0 / 7.0;
     ring_dead = 0;
-    target = 8'd69;
+    target = 8'd71;
     @(negedge clk_ref);
     en = 1;
     repeat (20) @(posedge clk_ref);
     en = 0;
     repeat (4) @(posedge clk_ref);
     check(!done && !cal_err && !ring_en && !tx_en, "abort: nothing left running");
-    run_case(8.0 / 7.0, 0, 8'd69, "after abort");
+    run_case(8.0 / 7.0, 0, 8'd71, "after abort");
     check_stream("after abort");
     stop_packet("after abort");
+
+    // en dropped inside a counting window, then a whole calibration
+    @(negedge clk_ref);
+    en = 1;
+    repeat (3) @(posedge ring_en);
+    #(REF_PERIOD * 1.3);
+    en = 0;
+    #1;
+    check(!ring_en, "en low inside a window: ring_en cleared at once");
+    repeat (4) @(posedge clk_ref);
+    check(!done && !cal_err && !ring_en && !tx_en, "en low inside a window: nothing left running");
+    run_case(8.0 / 7.0, 0, 8'd71, "after a window cut");
+    check_stream("after a window cut");
+    stop_packet("after a window cut");
 
     // a short low pulse of en at several phases of the reference clock restarts the search
     for (int k = 0; k < 5; k++) begin
@@ -244,7 +293,7 @@ module logic_tb;
 
     // din path
     prbs_en = 0;
-    run_case(8.0 / 7.0, 0, 8'd69, "din");
+    run_case(8.0 / 7.0, 0, 8'd71, "din");
     while (!tx_en) @(posedge clk_bit);
     for (int n = 0; n < 20; n++) begin
       @(negedge clk_bit);
@@ -254,6 +303,9 @@ module logic_tb;
       check(data == (n % 3 == 0), $sformatf("din: bit %0d", n));
     end
     stop_packet("din");
+
+    check(reads_half[0] > 0 && reads_half[1] > 0,
+          $sformatf("half-cycle flop read as 0 %0d times and as 1 %0d times", reads_half[0], reads_half[1]));
 
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);

@@ -28,7 +28,7 @@ vring ring_en 0 0
 vclr cnt_clr 0 {vdd}
 
 xdut vdd 0 iref clk_bit tx_en data ring_en cnt_clr b0 b1 b2 b3 b4 b5
-+ q0 q1 q2 q3 q4 q5 q6 q7 out mimza_analog
++ q0 q1 q2 q3 q4 q5 q6 q7 h out mimza_analog
 
 .save v(out) v(clk_bit) v(tx_en)
 .tran 1p {tstop} 0 20p

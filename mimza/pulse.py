@@ -76,17 +76,27 @@ def spectrum_figures(slots, step=STEP):
     return {"fc_ghz": (low + high) / 2e9, "flo_ghz": low / 1e9, "fhi_ghz": high / 1e9, "bw_ghz": (high - low) / 1e9}
 
 
+def unit(rows):
+    rows = rows - np.mean(rows, axis=1, keepdims=True)
+    size = np.linalg.norm(rows, axis=1, keepdims=True)
+    # a slot with no pulse correlates with nothing, which is 0 and never a pass
+    return np.divide(rows, size, out=np.zeros_like(rows), where=size > 0)
+
+
 def worst_correlation(ones, zeros):
     """Highest zero-lag normalised correlation over every pair of a data-1 and a data-0 slot."""
     if not len(ones) or not len(zeros):
         raise BadRecord("the record needs pulses of both data values")
-    def unit(rows):
-        rows = rows - np.mean(rows, axis=1, keepdims=True)
-        size = np.linalg.norm(rows, axis=1, keepdims=True)
-        # a slot with no pulse correlates with nothing, which is 0 and never a pass
-        return np.divide(rows, size, out=np.zeros_like(rows), where=size > 0)
-
     return float(np.max(unit(ones) @ unit(zeros).T))
+
+
+def typical_correlation(slots, bits):
+    """Zero-lag normalised correlation of each slot with the mean pulse of its own data value."""
+    bits = np.asarray(bits, dtype=bool)
+    if not np.any(bits) or np.all(bits):
+        raise BadRecord("the record needs pulses of both data values")
+    typical = np.where(bits[:, None], np.mean(slots[bits], axis=0), np.mean(slots[~bits], axis=0))
+    return np.sum(unit(slots) * unit(typical), axis=1)
 
 
 def peak_to_peak(slots):

@@ -1,4 +1,7 @@
+import os
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -9,7 +12,7 @@ from .wave import BadRecord, crossings
 NAMES = ["out", "clk", "en", "done", "tx_en", "data_r", "d1", "s0", "s8", "supply"]
 PRESENT_V = 0.03
 FC_GHZ = 8.0
-LEAST_BITS = 40
+LEAST_BITS = 32
 NEVER_DONE = 1000
 
 
@@ -63,6 +66,9 @@ def judge(time, waves, vdd):
     figures["fc_err_pct"] = 100 * (figures["fc_ghz"] - FC_GHZ) / FC_GHZ
     bits = np.array(bits, dtype=bool)
     figures["corr"] = pulse.worst_correlation(sent[bits], sent[~bits])
+    typical = pulse.typical_correlation(sent, bits)
+    figures["first_slot_corr"] = float(typical[0])
+    figures["least_slot_corr"] = float(np.min(typical))
     figures["vpp_mv"] = 1e3 * float(np.min(swing[first:last]))
 
     start, stop = edges[first], edges[last]
@@ -88,5 +94,28 @@ def judge(time, waves, vdd):
     return figures
 
 
+def statistics(log):
+    """Points and ngspice's transient analysis time before done and after it, from the two
+    statistics blocks that the deck prints into its log; the second block is cumulative."""
+    blocks = []
+    for title in ("statistics before done", "statistics at the end"):
+        found = re.search(title + r"\s+Transient timepoints = (\d+)\s+Transient analysis time = ([0-9.eE+-]+)", log)
+        if not found:
+            raise BadRecord(f"the log holds no '{title}' block")
+        blocks.append((int(found[1]), float(found[2])))
+    (points, seconds), (all_points, all_seconds) = blocks
+    return {"points_before_done": points, "cpu_s_before_done": seconds,
+            "points_after_done": all_points - points, "cpu_s_after_done": all_seconds - seconds}
+
+
+def judge_with_statistics(time, waves, vdd):
+    figures = judge(time, waves, vdd)
+    log = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
+    if not log.is_file():
+        raise BadRecord(f"{log}: no such log")
+    figures.update(statistics(log.read_text(errors="replace")))
+    return figures
+
+
 if __name__ == "__main__":
-    sys.exit(post.run("seq.txt", NAMES, judge))
+    sys.exit(post.run("seq.txt", NAMES, judge_with_statistics))

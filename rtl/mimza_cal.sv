@@ -5,6 +5,7 @@ module mimza_cal (
   input  logic       en,
   input  logic [7:0] target,
   input  logic [7:0] count,
+  input  logic       half,
   output logic [5:0] code,
   output logic       ring_en,
   output logic       cnt_clr,
@@ -12,7 +13,7 @@ module mimza_cal (
   output logic       cal_err
 );
 
-  localparam int WINDOW = 6;
+  localparam int WINDOW = 3;
 
   typedef enum logic [2:0] {IDLE, SET, COUNT, READ, LOCK, STOP} state_t;
 
@@ -24,13 +25,19 @@ module mimza_cal (
   logic       good;
   logic       clr_rise;
   logic       clr_fall;
+  logic [8:0] halves;
 
   wire en_s = en_sync[1];
 
-  // a count at or above target means the trial bit made the ring too fast
-  assign kept = count >= target ? code & ~(6'd1 << bit_index) : code;
+  // half ring cycles in the window: the half-cycle flop is set when the window ended in the
+  // half period before a rise of the stop tap, half a cycle short of the whole cycles counted
+  assign halves = {count, 1'b0} - {8'd0, half};
 
-  // a dead ring counts nothing, and a railed code has its count on the wrong side of target
+  // a count at or above target means the trial bit made the ring too fast
+  assign kept = halves >= {1'b0, target} ? code & ~(6'd1 << bit_index) : code;
+
+  // a dead ring counts nothing and ends the search at once; a railed code has its count on the
+  // wrong side of target
   assign good = count != 8'd0 && kept != 6'd0 && kept != 6'd63;
 
   // cleared at once, so that even a short low pulse of en restarts the search
@@ -52,7 +59,7 @@ module mimza_cal (
         IDLE, STOP: next = SET;
         SET:        next = COUNT;
         COUNT:      if (cycles == WINDOW - 1) next = READ;
-        READ:       if (bit_index == 3'd0) next = LOCK; else next = SET;
+        READ:       if (bit_index == 3'd0 || count == 8'd0) next = LOCK; else next = SET;
         LOCK:       next = LOCK;
         default:    next = IDLE;
       endcase

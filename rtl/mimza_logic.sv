@@ -8,6 +8,7 @@ module mimza_logic (
   input  logic       prbs_en,
   input  logic       din,
   input  logic [7:0] count,
+  input  logic       half,
   output logic [5:0] code,
   output logic       ring_en,
   output logic       cnt_clr,
@@ -21,7 +22,7 @@ module mimza_logic (
   logic prbs_bit;
 
   mimza_cal cal (
-    .clk_ref, .en, .target, .count, .code, .ring_en, .cnt_clr, .done, .cal_err
+    .clk_ref, .en, .target, .count, .half, .code, .ring_en, .cnt_clr, .done, .cal_err
   );
 
   mimza_txen txen (.clk_bit, .en, .done, .armed, .tx_en);

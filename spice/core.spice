@@ -1,4 +1,4 @@
-.subckt core VDD VSS IBIAS CLKG RING_EN TB0 TB1 TB2 TB3 TB4 TB5 TB6 TB7 TB8 RCLK
+.subckt core VDD VSS IBIAS CLKG RING_EN TB0 TB1 TB2 TB3 TB4 TB5 TB6 TB7 TB8 RCLK HALF
 Xbias VDD VSS IBIAS VBP VBN bias
 Xwire_p VBP VDD cparasitic c=20f ; bias lines along the row
 Xwire_n VBN VSS cparasitic c=20f
@@ -86,4 +86,10 @@ Xload6 ring_load6 ring_buffer6 VDD VSS sg13g2_inv_1
 * and before R6 rises again (nine later), or RCLK gets a runt; the flop's delay fits at every corner.
 Xinvert ring_enable_n RING_EN VDD VSS sg13g2_inv_1
 Xhold stopped EN stop_clock ring_enable_n ring_enable_n VDD VSS sg13g2_dfrbp_1
+
+* half-cycle flops, released with the stop flop, count the rises of R4; R4 rises once more after
+* the stop, so the second is set only when the window ended in the half period before an R4 rise
+Xr4_rise r4_rise stop_clock VDD VSS sg13g2_inv_1
+Xhalf_first half_first half_first_n r4_rise VDD ring_enable_n VDD VSS sg13g2_dfrbp_1
+Xhalf_second HALF half_second_n r4_rise half_first ring_enable_n VDD VSS sg13g2_dfrbp_1
 .ends core

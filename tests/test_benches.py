@@ -74,3 +74,19 @@ def test_precal_error_has_its_sign(f0, error):
 def test_precal_without_tx_en_fails():
     with pytest.raises(BadRecord):
         precal.judge(*precal_record(8e9, with_tx=False), VDD)
+
+
+def test_chain_frequency_from_its_first_and_last_tap():
+    time = np.arange(0, 12e-9, 1e-12)
+    stage = 62.5e-12
+    t0 = square(time, 1e-9, 9e-9, 0.75e9)
+    t8 = square(time, 1e-9 + 8 * stage, 9e-9 + 8 * stage, 0.75e9)
+    assert ratio.chain_frequency(time, t0, t8, VDD) == pytest.approx(8e9, rel=2e-3)
+    slow = square(time, 1e-9 + 8 * 1.1 * stage, 9e-9 + 8 * 1.1 * stage, 0.75e9)
+    assert ratio.chain_frequency(time, t0, slow, VDD) == pytest.approx(8e9 / 1.1, rel=2e-3)
+
+
+def test_a_chain_that_never_ran_fails():
+    time = np.arange(0, 12e-9, 1e-12)
+    with pytest.raises(BadRecord):
+        ratio.chain_frequency(time, np.zeros_like(time), np.zeros_like(time), VDD)

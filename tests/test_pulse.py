@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from mimza import pulse
-from mimza.wave import crossings
+from mimza.wave import BadRecord, crossings
 from tones import BIT, STEP, burst, gaussian_tone, pulse_train
 
 
@@ -90,3 +90,24 @@ def test_a_flat_spectrum_edge_is_refused():
     rows[:, 500] = 1.0
     with pytest.raises(pulse.BadRecord):
         pulse.spectrum_figures(rows, STEP)
+
+
+def test_typical_correlation_marks_the_unlike_slot_in_either_order():
+    time = np.arange(0, BIT, STEP)
+    one = gaussian_tone(time, 0.6e-9, 8e9, 3e9)
+    late = gaussian_tone(time, 0.6e-9 + 25e-12, 8e9, 3e9)
+    for rows, bits, odd in (([one, one, late, -one, -one], [1, 1, 1, 0, 0], 2),
+                            ([-one, late, one, one, -one], [0, 1, 1, 1, 0], 1)):
+        values = pulse.typical_correlation(np.array(rows), bits)
+        assert np.argmin(values) == odd
+        assert values[odd] < 0.9
+        others = np.delete(values, odd)
+        assert np.all(others > values[odd])
+        assert np.all(others > 0.9)
+
+
+def test_typical_correlation_needs_both_data_values():
+    time = np.arange(0, BIT, STEP)
+    one = gaussian_tone(time, 0.6e-9, 8e9, 3e9)
+    with pytest.raises(BadRecord):
+        pulse.typical_correlation(np.array([one, one]), [1, 1])

@@ -127,3 +127,41 @@ def test_data_margins_against_the_windows():
     assert figures["data_r_before_w0_ns"] == pytest.approx(0.6 - 0.15, abs=0.01)
     assert figures["d1_after_w7_ns"] == pytest.approx(period * 1e9 - 1.1 + 0.35, abs=0.01)
     assert figures["d1_before_w0_ns"] == pytest.approx(0.6 - 0.35, abs=0.01)
+
+
+def test_a_clean_record_has_typical_slots():
+    figures = seq.judge(*record(good_signs()), VDD)
+    assert figures["first_slot_corr"] > 0.99
+    assert figures["least_slot_corr"] > 0.99
+
+
+def test_a_small_first_pulse_is_still_typical():
+    signs = good_signs()
+    amplitudes = [0.1] * len(signs)
+    amplitudes[EARLY] = 0.05
+    assert seq.judge(*record(signs, amplitudes=amplitudes), VDD)["first_slot_corr"] > 0.99
+
+
+LOG = """Note: something
+statistics before done
+Transient timepoints = 41000
+Transient analysis time = 1500.5
+statistics at the end
+Transient timepoints = 52000
+Transient analysis time = 2100.25
+"""
+
+
+def test_statistics_split_at_done():
+    figures = seq.statistics(LOG)
+    assert figures["points_before_done"] == 41000
+    assert figures["points_after_done"] == 11000
+    assert figures["cpu_s_before_done"] == pytest.approx(1500.5)
+    assert figures["cpu_s_after_done"] == pytest.approx(599.75)
+
+
+@pytest.mark.parametrize("log", ["", LOG.replace("statistics at the end", "statistics"),
+                                 LOG.replace("Transient timepoints = 41000", "Transient timepoints = many")])
+def test_statistics_missing_or_garbled_fail(log):
+    with pytest.raises(BadRecord):
+        seq.statistics(log)

@@ -73,13 +73,16 @@ prints.
 
 ## Operation
 
-EN rising starts a calibration. The logic counts the replica ring over six reference cycles (60 ns) for each of
-the six DAC bits, from bit 5 down, and raises DONE about 505 ns after EN. TARGET = 69 puts the centre frequency
-at 8 GHz. TX_EN follows DONE through two CLK_BIT flops, and from then on every rising CLK_BIT edge launches one
-pulse, whose polarity is the bit that the logic launched on the edge before (the PRBS7 stream with PRBS_EN
-high, else DIN, which is taken on the rising edge of CLK_BIT). EN falling clears DONE and TX_EN at once; the
-pulse of the current bit still leaves, and the code is held until the next calibration starts. If the search
-ends railed with its count on the wrong side of TARGET, CAL_ERR rises and no pulse is sent.
+EN rising starts a calibration. For each of the six DAC bits, from bit 5 down, the logic runs the replica ring
+for three reference cycles (30 ns) and reads its count in half ring cycles: ripple8 counts whole cycles (Q), and
+two flops on the ring's stop tap tell whether the window ended in the half period before a rise of that tap (H),
+so the count is 2Q - H. A bit is kept while the count stays below TARGET; TARGET = 71 puts the centre frequency
+near 8 GHz, and DONE rises about 325 ns after EN. TX_EN follows DONE through two CLK_BIT flops, and from then on
+every rising CLK_BIT edge launches one pulse, whose polarity is the bit that the logic launched on the edge before
+(the PRBS7 stream with PRBS_EN high, else DIN, which is taken on the rising edge of CLK_BIT). EN falling clears
+DONE and TX_EN at once; the pulse of the current bit still leaves, and the code is held until the next
+calibration starts. If a window counts nothing (no reference current, a dead ring), the search stops there with
+CAL_ERR; if it ends railed with its count on the wrong side of TARGET, CAL_ERR rises too, and no pulse is sent.
 
 The DAC's reference node carries about 7.5 pF of source gates fed by IREF alone, so it settles within about
 150 ns of power-up. EN should rise after that.
@@ -110,7 +113,7 @@ before the project can move to a 2-core machine.
 ## Ports
 
 The analog top, mimza_analog, has these ports. The logic (mimza_logic) drives B, RING_EN, CNT_CLR, TX_EN and
-DATA and reads Q.
+DATA and reads Q and H.
 
 | port | direction | function |
 |---|---|---|
@@ -123,6 +126,7 @@ DATA and reads Q.
 | CNT_CLR | input | clears ripple8 while high |
 | B0..B5 | input | DAC code, B5 the most significant bit |
 | Q0..Q7 | output | ripple8 count of the replica cycles |
+| H | output | half-cycle flop: high when the counting window ended in the half period before a rise of the ring's stop tap |
 | OUT | output | pulses through the coupling MIM into 50 ohm |
 
 Two blocks have ports that differ from the first plan, because the windows are formed in the driver:
