@@ -1,4 +1,4 @@
-ripple8 bench: exact bursts at both clock idle levels, counts read 10 ns and 40 ns after the stop, then cleared
+ripple8 bench: exact bursts at both clock idle levels, counts read 10 ns and 40 ns after the stop, then cleared and held
 .include ../spice/ripple8.spice
 .include ../spice/tapbuf.spice
 .include sg13g2_stdcell.spice
@@ -7,9 +7,13 @@ ripple8 bench: exact bursts at both clock idle levels, counts read 10 ns and 40 
 .param period_fast=500p cycles_fast=120
 .param period_cal=875p cycles_cal=69
 .param stop={start+max(cycles_fast*period_fast, cycles_cal*period_cal)}
-.param read={stop+10n} hold={stop+40n} clear={hold+1n}
+.param read={stop+10n} hold={stop+40n} clear={hold+1n} quiet={clear+4n}
 
 vdd vdd 0 {vdd}
+
+* counters on supplies of their own, by the idle level of their clocks
+vcnt_hi vcnt_hi 0 {vdd}
+vcnt_lo vcnt_lo 0 {vdd}
 
 * clear released 5 ns before the clocks start, raised again after the hold read
 vclr clr_src 0 pwl(0 {vdd} 3n {vdd} {3n+edge} 0 {clear} 0 {clear+edge} {vdd})
@@ -35,10 +39,10 @@ xwire_ch clk_ch 0 cparasitic c=5f
 xwire_cl clk_cl 0 cparasitic c=5f
 
 * counters, each bit loaded by one kit buffer
-xfh vdd 0 clk_fh clr fh0 fh1 fh2 fh3 fh4 fh5 fh6 fh7 ripple8
-xfl vdd 0 clk_fl clr fl0 fl1 fl2 fl3 fl4 fl5 fl6 fl7 ripple8
-xch vdd 0 clk_ch clr ch0 ch1 ch2 ch3 ch4 ch5 ch6 ch7 ripple8
-xcl vdd 0 clk_cl clr cl0 cl1 cl2 cl3 cl4 cl5 cl6 cl7 ripple8
+xfh vcnt_hi 0 clk_fh clr fh0 fh1 fh2 fh3 fh4 fh5 fh6 fh7 ripple8
+xfl vcnt_lo 0 clk_fl clr fl0 fl1 fl2 fl3 fl4 fl5 fl6 fl7 ripple8
+xch vcnt_hi 0 clk_ch clr ch0 ch1 ch2 ch3 ch4 ch5 ch6 ch7 ripple8
+xcl vcnt_lo 0 clk_cl clr cl0 cl1 cl2 cl3 cl4 cl5 cl6 cl7 ripple8
 xbfh0 bfh0 fh0 vdd 0 sg13g2_buf_1
 xbfh1 bfh1 fh1 vdd 0 sg13g2_buf_1
 xbfh2 bfh2 fh2 vdd 0 sg13g2_buf_1
@@ -73,12 +77,12 @@ xbcl6 bcl6 cl6 vdd 0 sg13g2_buf_1
 xbcl7 bcl7 cl7 vdd 0 sg13g2_buf_1
 
 .csparam sent_fast={cycles_fast} sent_cal={cycles_cal}
-.csparam t_read={read} t_hold={hold} t_end={clear+4n}
+.csparam t_read={read} t_hold={hold} t_quiet={quiet} t_end={quiet+4n}
 
 .control
 save fh0 fh1 fh2 fh3 fh4 fh5 fh6 fh7 fl0 fl1 fl2 fl3 fl4 fl5 fl6 fl7
 save ch0 ch1 ch2 ch3 ch4 ch5 ch6 ch7 cl0 cl1 cl2 cl3 cl4 cl5 cl6 cl7 vdd
-save xfh.state xfl.state xch.state xcl.state
+save xfh.state xfl.state xch.state xcl.state i(vcnt_hi) i(vcnt_lo)
 tran 20p $&t_end 0 100p
 linearize
 let half = vdd[0]/2
@@ -107,7 +111,18 @@ compose at_read values fh0[kr] fh1[kr] fh2[kr] fh3[kr] fh4[kr] fh5[kr] fh6[kr] f
 compose at_hold values fh0[kh] fh1[kh] fh2[kh] fh3[kh] fh4[kh] fh5[kh] fh6[kh] fh7[kh] fl0[kh] fl1[kh] fl2[kh] fl3[kh] fl4[kh] fl5[kh] fl6[kh] fl7[kh] ch0[kh] ch1[kh] ch2[kh] ch3[kh] ch4[kh] ch5[kh] ch6[kh] ch7[kh] cl0[kh] cl1[kh] cl2[kh] cl3[kh] cl4[kh] cl5[kh] cl6[kh] cl7[kh] xfh.state[kh] xfl.state[kh] xch.state[kh] xcl.state[kh]
 let droop_mv = 1000*vecmax(abs(at_hold - at_read))
 
+* static current of one counter held clear with its clock idle, the last 4 ns
+meas tran charge_hi integ i(vcnt_hi) from=$&t_quiet to=$&t_end
+meas tran charge_lo integ i(vcnt_lo) from=$&t_quiet to=$&t_end
+let static_clk_hi_ua = -charge_hi/(t_end - t_quiet)/2*1e6
+let static_clk_lo_ua = -charge_lo/(t_end - t_quiet)/2*1e6
+let static_ua = static_clk_hi_ua
+if static_clk_lo_ua > static_ua
+  let static_ua = static_clk_lo_ua
+end
+
 print count_fast_hi count_fast_lo count_cal_hi count_cal_lo miss_read miss_hold cleared droop_mv miss
+print static_clk_hi_ua static_clk_lo_ua static_ua
 quit
 .endc
 

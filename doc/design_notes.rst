@@ -89,6 +89,58 @@ Combiner and driver
    * - D1 and D0 settled 0.53 ns after DATA_R at ss.
      - A stage of fanout 8 in the data path.
      - A fanout-3 chain: 0.28 ns at tt, 0.43 ns at ss.
+   * - Every data change put a doublet of 6 to 7 mV on OUT (8 to 11% of the pulse peak, precal at tt) in the
+       quiet part of the slot, and five of twenty ratio samples were refused as truncated.
+     - D1 came one inverter after D0 (57 ps), and each idle rail was pulled by a 2u or 4u device (0.3 to 0.6 ns)
+       while its same-type partner went active through 96u or 36u in tens of ps, so neither pair's kicks
+       cancelled.
+     - The data rails became their own block, datarail: D1 and D0 from one phase splitter through equal
+       buffers (1.2 to 2.2 ps apart over the four corners, pulse bench), and every rail inverter in the
+       driver pulls its rail both ways equally fast (64u/29u on the pull-up rails, 24u/53u on the pull-down
+       rails). The kick fell to 2.6% at ss_cold and 1.9% at ss_hot but stays at 6.7% at tt and 5.7% at
+       ff_cold (pulse bench), a doublet of 3.5 to 5 mV about 40 ps before window 0 opens. At tt the pull-up
+       pair crosses half the supply 17 ps apart and the pull-down pair 7 ps apart. Off devices of 56u and
+       70u bring both pairs within 2 ps and the kick at tt to 4.4% (40u and 62u: 5.3%), but they add 26% to
+       the D1 and D0 load, which then settle 0.522 ns after DATA_R at ss_cold, into window 0, and corr there
+       fell from -0.923 to -0.876. Open: the stronger off devices need a faster datarail or an earlier
+       DATA_R.
+   * - A datarail with half the tie settled 56 ps sooner at ss_hot, but D1 and D0 were 18 ps apart at tt and
+       27 ps at ss_hot. One with a splitter twice as wide was 5.2 ps apart at ss_cold.
+     - The tie alone aligns the inverter and the pass-gate side of the splitter.
+     - The full tie and splitter stay: 1.2 to 2.2 ps, and D1 and D0 settle 0.505 ns after DATA_R at ss_cold,
+       30 ps before S0 starts to fall in the pulse bench.
+   * - Taken as the largest excursion in the quiet part, the kick counted what every slot carries there: a
+       precursor of 3.8 mV at ss_hot as the first step's splitter switches, and about 2 mV left by the
+       previous bit's returning steps (pulse bench and precal).
+     - Neither depends on a data change.
+     - kick_pct compares a slot after a data change with one after none that follows a pulse of the same
+       polarity, each from its own S0 edge. precal sends 1 1 0 0, so half the bits change, as in PRBS.
+   * - The swing at ss was 55 mV (ss_cold) and 50 mV (ss_hot) on the pulse bench, under half of tt (131 mV).
+     - At 1.08 V the steps' edges (75 to 89 ps from 10 to 90%) are longer than a window, so a stack never
+       turns fully on. At ss_hot the combstep's path from a falling tap is also 21 ps longer than from a
+       rising one (500 against 479 ps, 28 ps of it in the splitter input and 15 ps in the S driver), so even
+       windows run 84 ps and odd ones 42 ps, and the odd lobes nearly vanish.
+     - Open. With strong idle rails it is 52 to 54 mV at ss_cold and 48 mV at ss_hot. S and R drivers
+       rebalanced for ss_hot evened the S windows (62 and 64 ps) but left R 20 to 28 ps behind S, and the
+       data-1 swing stayed at 51 mV. The splitter's tie, which fights both edges (150 to 177 ps from in to
+       sa at ss), is the next change.
+   * - The first pulses after tx_en were the least typical: slots 0, 1 and 2 correlated 0.998, 0.988 and
+       0.998 with the typical pulse of their polarity at tt, and 0.996, 0.991 and 0.997 at ff_cold, the rest
+       0.9988 or better (precal, data 1 1 0 0).
+     - Slot 1 follows no data change, so the rails are not the cause. Its error grows along the pulse, a
+       stage delay 1 to 3 ps over eight windows away from the rest, which only the chain can make. The
+       steps, rails and driver hold no state that would shift a later window more than an earlier one.
+     - None in the combiner or driver. precal prints slot_corr and slot_corr_index.
+   * - 0 V meters in the supply of each block inside the analog top, for an energy split in precal, made precal
+       five times slower (the counter's meter) and stopped the ripple bench at its last time point with a time
+       step too small on a meter's branch.
+     - Not found. Without the meters the ripple bench counts exactly at tt.
+     - The analog top has no meters. The split at tt was taken once with them (precal, data 1 1 0 0:
+       5.61 pJ/b, DAC 0.12, core 1.27, steps 3.01, data rails 0.33, driver 0.76, counter and top cells
+       0.12), and the pulse bench prints the steps', data rails' and driver's share from their own supplies.
+   * - The pulse bench stopped with an invalid pointer in ngspice.
+     - A vector was given the name of a measure in the same loop (peak).
+     - Renamed.
 
 DAC and counter
 ---------------
@@ -120,6 +172,11 @@ DAC and counter
        at tt.
      - A master keeper fed from the slave, and the first bit's keeper fed from Q0.
      - Each latch is held from its own inverter, and the first bit's low keeper is gated by its first stage.
+   * - The counter drew 124 uA while held clear with its clock idle low (7 nA with it idle high), about
+       0.2 pJ/b while pulses went out.
+     - With the clock low, the precharge PMOS of bit 0 fought xclear0, which pulls the same node low.
+     - The clock input is a NOR of CLK and CLR, so a clear holds clk_i high and the precharge off: 7.8 to 18
+       nA over the four corners (counter bench), every count exact.
    * - One count too many after a clear at ff_cold.
      - With the clock high and the first stage high, releasing CLR counted an edge.
      - The state node's polarity was flipped, so CLR forces the second stage low whatever the first holds.
@@ -225,3 +282,12 @@ Benches and logic
        where .meas param lines were present.
      - ngspice runs the netlist's analyses after the control block in that case.
      - Block benches run the analysis inside the control block and end with quit.
+   * - The run with IREF open took 5.8 minutes for its first 60 ns (3,527 points), and a whole dead-ring
+       calibration would have taken about 20 minutes.
+     - The bit and reference clocks' edges set the time step whether or not the ring runs, and a dead ring
+       counted nothing in six windows before CAL_ERR rose.
+     - A window that counts nothing ends the search at once with CAL_ERR, about 75 ns after EN: 120 ns of
+       record, 5.4 minutes at tt (iref_open, ``signoff sim``).
+   * - The logic bench's ring stand-in drifted one half-cycle count against its own formula near a boundary.
+     - Each half period was a delay rounded to 1 ps, and a 1 ps counter pulse was added every cycle.
+     - Edge times are computed from the start of the window, and the counter counts the stop tap's falls.

@@ -1,15 +1,17 @@
 .subckt driver VDD VSS S0 S1 S2 S3 S4 S5 S6 S7 S8 R0 R1 R2 R3 R4 R5 R6 R7 R8 D1 D0 OUT
 
-* rails; each off rail is held at the opposite supply, so its stacks help the other data value's
-* windows instead of sharing charge with the node from a floating rail
-Xrail_up1_on rail_up1 D0 VDD VDD sg13_lv_pmos w=96u l=0.13u ng=16 ; an eighth of a stack's resistance
-Xrail_up1_off rail_up1 D0 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 ; carries only the small help current of the idle stacks
-Xrail_up0_on rail_up0 D1 VDD VDD sg13_lv_pmos w=96u l=0.13u ng=16
-Xrail_up0_off rail_up0 D1 VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
-Xrail_down1_on rail_down1 D1 VSS VSS sg13_lv_nmos w=36u l=0.13u ng=8
-Xrail_down1_off rail_down1 D1 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
-Xrail_down0_on rail_down0 D0 VSS VSS sg13_lv_nmos w=36u l=0.13u ng=8
-Xrail_down0_off rail_down0 D0 VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+* rails; each idle rail is held at the opposite supply, so its stacks help the other data value's
+* windows instead of sharing charge with the node from a floating rail. Every rail inverter pulls
+* its rail both ways about equally fast, so that at a data change the rail going idle mirrors its
+* same-type partner going active and most of their kicks cancel at the node
+Xrail_up1_on rail_up1 D0 VDD VDD sg13_lv_pmos w=64u l=0.13u ng=16 ; a sixth of a stack's resistance
+Xrail_up1_off rail_up1 D0 VSS VSS sg13_lv_nmos w=29u l=0.13u ng=8 ; 2.2 to 1; also carries the idle stacks' help current
+Xrail_up0_on rail_up0 D1 VDD VDD sg13_lv_pmos w=64u l=0.13u ng=16
+Xrail_up0_off rail_up0 D1 VSS VSS sg13_lv_nmos w=29u l=0.13u ng=8
+Xrail_down1_on rail_down1 D1 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6
+Xrail_down1_off rail_down1 D1 VDD VDD sg13_lv_pmos w=53u l=0.13u ng=14
+Xrail_down0_on rail_down0 D0 VSS VSS sg13_lv_nmos w=24u l=0.13u ng=6
+Xrail_down0_off rail_down0 D0 VDD VDD sg13_lv_pmos w=53u l=0.13u ng=14
 
 * pull-up 0: window 0 for data 1, window 1 for data 0
 Xup0_1a node S0 up0_1 VDD sg13_lv_pmos w=24u l=0.13u ng=8 ; opening device next to the node, so the inner node waits precharged to the rail

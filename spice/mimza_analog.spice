@@ -25,8 +25,9 @@ xdata_retime data_r data_r_n clk data_in reset_off VDD VSS sg13g2_dfrbp_1
 
 xdac VDD VSS IREF code0 code1 code2 code3 code4 code5 ibias dac6
 xcore VDD VSS ibias clkg ring tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 rclk H core
-xcombiner VDD VSS tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 data_r s0 s1 s2 s3 s4 s5 s6 s7 s8
-+ r0 r1 r2 r3 r4 r5 r6 r7 r8 d1 d0 combiner
+xcombiner VDD VSS tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 s0 s1 s2 s3 s4 s5 s6 s7 s8
++ r0 r1 r2 r3 r4 r5 r6 r7 r8 combiner
+xdatarail VDD VSS data_r d1 d0 datarail
 xdriver VDD VSS s0 s1 s2 s3 s4 s5 s6 s7 s8 r0 r1 r2 r3 r4 r5 r6 r7 r8 d1 d0 OUT driver
 xcounter VDD VSS rclk clr Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 ripple8
 

@@ -2,7 +2,9 @@
 
 * clock input
 xclk_n clk_n CLK VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 $ 0.9u of gate as before, with a low threshold that widens the high phase of clk_i at ss
-xclk_p clk_n CLK VDD VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
+xclk_p clk_n CLK clk_up VDD sg13_lv_pmos w=0.45u l=0.13u ng=1
+xclk_hold clk_up CLR VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 $ wide, so the clock's rise barely slows
+xclk_clear clk_n CLR VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ clear holds clk_i high, so the precharge of bit 0 never fights xclear0
 xclk_bn clk_i clk_n VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 $ sharp edge on the clocked gates of bit 0
 xclk_bp clk_i clk_n VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
 
