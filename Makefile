@@ -2,7 +2,8 @@ PYTHON ?= python3
 BUILD := build
 RTL := rtl/mimza_cal.sv rtl/mimza_txen.sv rtl/mimza_prbs.sv rtl/mimza_logic.sv
 CONFIGS := $(wildcard signoff/*.toml)
-SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+# the whole circuit first, so that its four seq runs start at once
+SIGNOFF_CONFIGS := signoff/mimza.toml $(filter-out signoff/mimza.toml %.limits.toml,$(CONFIGS))
 
 .PHONY: all setup rtl sim test pytest signoff logic clean
 

@@ -123,7 +123,62 @@ Combiner and driver
      - Open. With strong idle rails it is 52 to 54 mV at ss_cold and 48 mV at ss_hot. S and R drivers
        rebalanced for ss_hot evened the S windows (62 and 64 ps) but left R 20 to 28 ps behind S, and the
        data-1 swing stayed at 51 mV. The splitter's tie, which fights both edges (150 to 177 ps from in to
-       sa at ss), is the next change.
+       sa at ss), is the next change. Three attempts followed (below), and the row stays open.
+   * - Moving the falling taps' sources 21 ps earlier in the pulse bench, to undo the slow path, raised the
+       swing only from 48.3 to 54.4 mV at ss_hot (55.4 mV at ss_cold, where corr fell to -0.881).
+     - The shift makes up the slower path, but a stack's current at ss stays about 0.4 of tt's: the devices
+       are weaker at 1.08 V and the edges too slow for a stack to turn fully on. Half-width stacks with steps
+       twice as strong (62 ps edges at ss_hot) still gave 41 mV at ss_hot against 91 mV at tt.
+     - A bench-only check, not a design change. Window balance alone cannot reach 115 mV.
+   * - Attempt 1 on the swing, the data rails: D1 and D0 are the rails themselves. The driver's eight rail
+       inverters were removed, the pull-up stacks of data 1 and the pull-down stacks of data 0 hang on D1,
+       the other two groups on D0, and datarail drives each rail through a third stage of 29u/64u. The swing
+       stayed where it was: 127.5, 51.2, 47.0 and 230.8 mV at tt, ss_cold, ss_hot and ff_cold, kick_pct
+       2.56, 9.85, 5.04 and 2.24%, corr -0.990, -0.947, -0.940 and -0.988 (pulse bench). At tt the bench
+       spent 4.36 pJ/b against 4.60 (steps 3.14, data rails 1.14, driver 0.09). Scaled to half the bits
+       changing, as in precal, the whole circuit would come to about 5.45 pJ/b (an estimate, not a run).
+     - The rails carry what the rail inverters carried, so nothing changed in the stacks. A rail is now a
+       stack's supply, and at ss_cold it comes within 10% of its level 0.46 to 0.48 ns after DATA_R, when
+       window 0 opens (S0 at 90%, 0.47 to 0.48 ns after DATA_R). The kick at ss lies in the last 40 ps
+       before window 0. With DATA_R 0.1 ns earlier in the bench it was 8.6% at ss_cold, and 8.8% with the
+       first round's rails (6.3% at ss_hot, against 1.9% on time), so the rails' settling alone does not
+       explain it. corr rose to -0.968 at ss_cold with either datarail and to -0.955 at ss_hot with the
+       first round's, so corr at ss depends on how far the rails have settled at window 0.
+       D1 and D0 were 4.3 to 6.2 ps apart, mostly the falling rail late. Rail nmos of 34u brought them
+       within 2.1 ps at tt but raised kick_pct to 4.45% at tt and 12.2% at ss_cold. With 24u it was 6.6% at
+       ss_cold, with 11 ps between the rails. Rail drivers twice as wide settled 0.54 ns after DATA_R at
+       ss_cold (corr -0.840).
+     - Not kept, because the kick at ss, the D1 to D0 skew and the swing at ss all came out worse. The data
+       rails are still not settled before window 0 at ss with either datarail.
+   * - Attempt 2 on the swing, faster steps: the combstep's S and R drivers 1.5 times as wide and sb and rb
+       1.25 times, on the first round's rails. Edges of 50, 68 and 74 ps at tt, ss_cold and ss_hot (58, 89
+       and 90 ps before). Swing 138.9, 63.0, 57.3 and 238.1 mV at tt, ss_cold, ss_hot and ff_cold, kick_pct
+       4.45, 6.93, 5.93 and 4.26%, corr -0.992, -0.937, -0.959 and -0.989 (pulse bench). At tt the bench
+       spent 5.26 pJ/b (steps 3.78, data rails 0.49, driver 0.99), 0.66 more than the first round, so the
+       whole circuit would come to about 6.3 pJ/b at tt (an estimate: the first round's 5.61 in precal plus
+       the difference).
+     - The swing grew by 17 to 19% at ss for 20% more step energy. The steps' energy is mostly capacitance
+       (about 240 fF a step at 1.2 V, over 40% of it finger gates by gate area), so faster edges cost energy
+       at about the rate of wider fingers. Window 0 opens 37 ps later at ss_cold behind the larger sb and rb
+       gates, and the kick at ss grew, for a cause not isolated.
+     - Not kept, because it is over the energy row and over the specification's 6 pJ/b. A sweep on the pulse
+       bench at ss_hot gave the same trade: 60.6 mV with steps twice as strong (steps 3.53 pJ/b at ss_hot
+       against 2.47), 52.4 mV with stacks twice as wide, and 69.3 mV with both (4.34 pJ/b).
+   * - Stacks twice as wide with the steps unchanged gave 140 ps edges at ss_hot, a zero-crossing frequency
+       of 4.9 GHz and corr -0.786.
+     - The step drivers were sized for the first finger gates.
+     - Finger width and step drive are scaled together (attempt 3).
+   * - Attempt 3 on the swing, the drive needed: stacks 3 times as wide, the combstep's S and R drivers 3
+       times and sb and rb twice, on attempt 1's rails with drivers twice as wide. Swing 234, 96.0, 92.3
+       and 404.8 mV at tt, ss_cold, ss_hot and ff_cold, kick_pct 3.64, 8.29, 6.84 and 2.28%, corr -0.987,
+       -0.765, -0.913 and -0.977 (pulse bench). At tt the bench spent 10.61 pJ/b (steps 7.78, data rails
+       2.73, driver 0.10), an estimated 11 pJ/b for the whole circuit.
+     - Even at two and a half times the step energy the swing at ss stays under 100 mV, and the S/R skew
+       (17 to 24 ps) and the rails (0.57 ns after DATA_R) spoil corr at ss.
+     - Not kept. With two-transistor stacks gated by full-swing steps the swing at ss grows more slowly than
+       the step energy, and 115 mV at ss_cold and ss_hot is out of reach within 5.7 pJ/b at tt. The best
+       figure within the energy row stays the first round's: 54.1 mV at ss_cold and 48.3 mV at ss_hot
+       (pulse bench, schematic).
    * - The first pulses after tx_en were the least typical: slots 0, 1 and 2 correlated 0.998, 0.988 and
        0.998 with the typical pulse of their polarity at tt, and 0.996, 0.991 and 0.997 at ff_cold, the rest
        0.9988 or better (precal, data 1 1 0 0).
@@ -291,3 +346,12 @@ Benches and logic
    * - The logic bench's ring stand-in drifted one half-cycle count against its own formula near a boundary.
      - Each half period was a delay rounded to 1 ps, and a 1 ps counter pulse was added every cycle.
      - Edge times are computed from the start of the window, and the counter counts the stop tap's falls.
+   * - Every ratio sample's post step failed with a shape error.
+     - precal's slot cutter began to return the slot start times beside the slots, and ratio, which shares
+       it, took the pair for the slots.
+     - ratio takes the slots alone, and a test runs ratio's post step on a record with a known answer.
+   * - The whole sequence at ss_hot found no operating point, even through ngspice's transient fallback, once
+       the data rails came from datarail and the counter's clock was held by its clear.
+     - Not found. Operating-point runs alone converge by gmin stepping with either change taken back (the
+       first cut's driver or the first cut's counter), and holding CNT_CLR high while EN is low did not help.
+     - Open, listed in signoff/pending (operating_point).

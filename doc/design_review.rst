@@ -2,8 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reading the specification, the locked limits and the
-plan, and each fault found was fixed in the plan. Three later reviews followed: a second reading of the plan, a
-review of the changed plan, and a review of the plan as built, in which the windows are formed in the driver.
+plan, and each fault found was fixed in the plan. Later reviews followed: a second reading of the plan, a
+review of the changed plan, a review of the plan as built, in which the windows are formed in the driver, a
+review of the first cut's results, and a review of the changes tried for those results.
 Every finding is listed here with the run or test that covers it. Figures come from schematic simulation in
 the whole ``signoff run signoff/mimza.toml`` of this revision, at the corner named, unless another run is named.
 A finding whose covering run has not been made says so.
@@ -234,3 +235,182 @@ counter's own toggles). Nothing was simulated for the review.
      - Four more lead stages open window 0 0.25 ns later, so the rails settle before it.
      - seq at tt: DATA_R moves 0.23 ns after window 7 closes and 0.59 ns before the next window 0 opens; the data
        rails (D1) 0.44 ns after and 0.36 ns before.
+
+Review of the first cut's results
+---------------------------------
+
+A reviewer read the first cut's netlists, benches, results and notes, with runs of the first cut (core bench at
+three corners, precal at tt with the data rails saved, ngspice's run statistics), and found R25 to R35. R36 to R39
+were read from the first cut's records. R36 belongs to the real-number model and is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R25
+     - high
+     - The DAC span is short at both slow corners, and the stage saturates there (core bench at ss_cold: 83.6,
+       70.8 and 66.7 ps at IBIAS 42.8, 75 and 100 uA), so no DAC reaches 8.4 GHz at ss.
+     - Not fixed in this revision. A stage with 80u/0.2u sources, 40u/0.25u sinks, a PMOS switch in its own well
+       and bias legs at 8 x IBIAS, with a DAC of 16 uA base and 1 uA steps, reached 9.05 GHz at code 63 at ss_hot
+       and 12.77 GHz at tt (span deck, schematic), but the whole circuit then found no operating point at
+       ss_cold and ss_hot (seq and precal), and its ff_cold step was 3.29%, so it is not in the design.
+     - seq at ss_cold and ss_hot: CAL_ERR at code 63, as in the first cut (ss_cold: CAL_ERR, errors 1000; ss_hot: the sequence finds no operating point since the data-rail and counter changes, listed as operating_point). Listed in signoff/pending.
+   * - R26
+     - high
+     - D1 moved 57 ps after D0, so the two rail pairs' kicks did not cancel: 6 to 7 mV on OUT in the checked tail
+       of the slot, and five of twenty ratio samples refused.
+     - D1 and D0 come from one phase splitter (datarail), 1.2 to 2.2 ps apart at every corner (pulse bench).
+     - precal kick_pct, the bump after a data change against the pulse peak: 6.92% at tt and 5.28% at ff_cold; refused at ss_cold and ss_hot, where the first pulse has not decayed in its slot. Not under 3% at tt and
+       ff_cold; listed in signoff/pending.
+   * - R27
+     - high
+     - The ring trim spent the ratio's high side (nominal 7.037), and the spread of 20 samples was twice the
+       device budget.
+     - ratio prints f_ring, the chain's 1/(2 td) and the spectral centre of every sample. The trim is unchanged.
+     - ratio over 20 samples at tt: the chain's 1/(2 td) over f_ring lies from 7.121 to 7.266 (sigma 0.52%) in the 18 samples that ran, while the spectral ratio spreads from 5.034 to 7.303 with two broken pulses (samples 9 and 20); the excess sigma lies in the path from the taps to OUT, not in the chain against the ring. Samples 8 and 15 find no operating point. The 20 values are in the README.
+   * - R28
+     - high
+     - A tapbuf cannot drive a line to the combiner, and folded taps have unequal runs.
+     - Not built: the combsteps stay in the combiner, and the core is not drawn.
+     - Listed in signoff/pending (core_layout).
+   * - R29
+     - high
+     - The swing at the slow corners is below 100 mV, and widening the driver breaks the energy row.
+     - Three attempts on the pulse bench (design notes): the rails driven from D1 and D0 directly, step drivers
+       1.5 times as wide, and stacks and step drivers three times as wide. The best within the energy budget is
+       the present design; three times the drive gave 96 and 92 mV at about 11 pJ/b.
+     - pulse bench, schematic, taps at 62.5 ps: 54.1 mV at ss_cold and 48.3 mV at ss_hot. seq has no pulse at ss
+       (R25). Listed in signoff/pending with the attempts.
+   * - R30
+     - medium
+     - seq could not fit a 2-core CI, and ss will send pulses once R25 is fixed.
+     - The count resolves half a ring cycle (two flops on R4), so the window is three CLK_REF cycles (30 ns) and
+       DONE rises about 325 ns after EN. seq sends 33 bits and prints its points and ngspice's analysis time
+       before and after DONE.
+     - seq at tt: cal_ns 325 ns at tt and ff_cold, 36,238 points before DONE and 13,767 after it at tt (45,079 and 12,019 in the first cut), 41.4 minutes. CI's core-minutes in the README.
+   * - R31
+     - high
+     - A phase flop clocked by RING_EN's fall samples the ring 0.11 to 0.40 ns before the stop flop decides, so
+       the count can step back.
+     - Two kit flops of the stop flop's cell count R4's rises after the same reset; the count is 2Q - H.
+     - Logic bench: targets 64 to 77 land on both values of H, and the search finds the expected code. The
+       halfcycle deck that sweeps RING_EN's fall across one ring period is not built yet (pending).
+   * - R32
+     - high
+     - TARGET cannot centre the ratio row, and 69 or 70 lands low.
+     - TARGET = 71 for the half-cycle count. With the first cut's trimmed ring it lands at code 42.
+     - seq at tt: fc 8.091 GHz (8.091 GHzERR), code 42.
+   * - R33
+     - high
+     - Matching the S and R lines by padding breaks the energy row.
+     - Not built (no layout).
+     - seq energy at tt: 5.62 pJ/b (limit 6, budget 5.7). Listed in signoff/pending (core_layout).
+   * - R34
+     - high
+     - 200 core-minutes does not follow from scaling the record.
+     - Budget from measured cost before and after DONE; 33 PRBS bits; ratio's record cut to 29 ns.
+     - The README's table from this revision's CI run: 173.7 core-minutes.
+   * - R35
+     - medium
+     - Aligning D1 and D0 does not cancel the rail kick, because the newly idle rails move through 2u and 4u
+       devices.
+     - The driver's rail inverters are equally strong both ways (64u/29u on the pull-up rails, 24u/53u on the
+       pull-down rails).
+     - precal kick_pct as R26.
+   * - R36
+     - medium
+     - BPSK lines sit at the continuum.
+     - For the real-number model, not built yet.
+     - Listed in signoff/pending (model).
+   * - R37
+     - medium
+     - The first pulses after TX_EN were unlike the rest at ff_cold (slot 0 correlated 0.925 with the typical
+       pulse).
+     - Not found yet. The least typical slot follows no data change and its error grows along the pulse, which
+       points at the chain's bias lines.
+     - seq prints each slot's correlation with the typical pulse of its polarity: 0.998 for the first slot and 0.995 for the least typical at tt, 0.944 for the first slot at ff_cold (precal: 0.988 and 0.992 for slot 1).
+   * - R38
+     - low
+     - The ratio bench's operating point needed ngspice's transient fallback.
+     - Not fixed. KLU finds no operating point for ripple, ratio and precal at tt without the transient
+       fallback, and the default solver fails at ss_cold and ff_cold instead.
+     - Open.
+   * - R39
+     - medium
+     - ripple8 drew 124 uA while held clear.
+     - The clear also holds the first bit's clock high, so its precharge no longer fights the clear device.
+     - counter bench: 14 nA at tt, 7.8 nA at ss_cold, 18 nA at ss_hot, 14 nA at ff_cold; ripple miss 0 at
+       every corner.
+
+Review of the changed stage, DAC and layout
+-------------------------------------------
+
+A reviewer who had no part in the design read the specification, the plan and a list of the changes tried for
+R25 to R39 (the redesigned stage, bias and DAC, the core with its combsteps, the half-cycle count, the data rails,
+the counter's clear and a first drawn core), and worked their budgets without simulation. C1, C4, C6 and C7 bear
+on the redesigned core, which is not in this revision; they stand as its entry conditions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 30 30 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - C1
+     - high
+     - The drawn core carries about 14.8 fF of wire a node against the schematic's 1 fF, which made the stage
+       1.40 times slower at tt, so the redesigned span (9.05 GHz at code 63 at ss_hot) falls to about 6.5 GHz.
+       The stage is switch-limited at the slow corners.
+     - Wire of at most about 3.7 fF a node (short hops on a low metal, chain and ring matched in pairs), or wider
+       switches sized against the extracted load; the extracted wire goes into the schematic's estimates before
+       the span is judged.
+     - Open: span on the extracted core at every corner.
+   * - C2
+     - high
+     - At 1.08 V the S and R steps take 89 to 90 ps (10 to 90%) against a 62.5 ps window, so a stack never turns
+       fully on: 54 and 48 mV at ss.
+     - Step drivers tapered for at most 35 ps edges at ss, a balanced splitter for under 2 ps of skew, stacks
+       about 15% wider, with the cost in the energy budget.
+     - Open (R29).
+   * - C3
+     - medium
+     - At about 50 ms a point, seq's four runs and ratio's 20 samples alone come near 200 core-minutes, and the
+       redesigned core adds devices.
+     - ratio on fewer blocks and a shorter ring run; measure the cost before setting each bench's minutes.
+     - The README's measured table (R34).
+   * - C4
+     - medium
+     - With the redesigned stage, no base and step of a linear 6-bit DAC meet the 2% step at ff_cold (3.29% at
+       code 2) together with the span at ss_hot.
+     - Less spread between ss and ff in the stage, or a reworked step budget.
+     - Open: span deck, step at each corner's landing code.
+   * - C5
+     - medium
+     - The rail kick is 6.7% at tt and 5.7% at ff_cold, and grows with edge rate.
+     - Slower rail edges centred between pulses, then the pairs trimmed.
+     - Open (R26).
+   * - C6
+     - medium
+     - Bias legs at 8 x IBIAS draw about 0.9 to 1.0 mA with the DAC, 1.4 to 1.6 pJ/b at 750 Mb/s.
+     - Count the legs at the landing code in the energy budget, or run them at 4 x with settling checked
+       against the 10 ns before RING_EN.
+     - Open: applies to the redesigned bias only.
+   * - C7
+     - low
+     - A 0.25 fF wire trim on the ring does not survive extraction, so the ratio falls about 0.5%.
+     - Draw the trim as extra ring metal, or drop it and centre with TARGET.
+     - Open: applies to the redesigned core only.
+   * - C8
+     - low
+     - The counter's clock gate as described (a NOR with CLR) would hold the first bit's clock low.
+     - No fault: the NOR feeds the clock inverter, so the clock is held high while CLR is high, as intended.
+     - counter bench: 14 nA at tt with CLR high and the count exact at every corner.

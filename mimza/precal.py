@@ -27,21 +27,6 @@ def sent_slots(time, waves, vdd):
     return slots, edges
 
 
-def slot_correlations(slots):
-    """Each slot's zero-lag normalised correlation with the mean pulse of its own polarity."""
-    signs = np.array([pulse.polarity(row) for row in slots])
-    rows = slots - np.mean(slots, axis=1, keepdims=True)
-    result = np.empty(len(rows))
-    for sign in (1, -1):
-        mine = signs == sign
-        if not np.any(mine):
-            continue
-        typical = np.mean(rows[mine], axis=0)
-        size = np.linalg.norm(rows[mine], axis=1) * np.linalg.norm(typical)
-        result[mine] = np.divide(rows[mine] @ typical, size, out=np.zeros(int(np.sum(mine))), where=size > 0)
-    return signs, result
-
-
 def pulse_spans(slots, edges, share=0.1):
     """Start and end of every sent pulse, where the mean envelope of the slots exceeds share of its peak."""
     envelope = np.mean(np.abs(slots - np.median(slots, axis=1, keepdims=True)), axis=0)
@@ -90,7 +75,8 @@ def kick(time, waves, vdd, slots, edges):
 def judge(time, waves, vdd):
     slots, edges = sent_slots(time, waves, vdd)
     figures = pulse.spectrum_figures(slots)
-    signs, matches = slot_correlations(slots)
+    signs = np.array([pulse.polarity(row) for row in slots])
+    matches = pulse.typical_correlation(slots, signs > 0)
     worst = int(np.argmin(matches))
     return {
         "fc_ghz": figures["fc_ghz"],

@@ -40,7 +40,8 @@ def chain_frequency(time, t0, t8, vdd):
 def judge(time, waves, vdd):
     fring = ring_frequency(time, waves["rclk"], waves["ring_en"], vdd)
     fchain = chain_frequency(time, waves["t0"], waves["t8"], vdd)
-    fc = pulse.spectrum_figures(sent_slots(time, waves, vdd))["fc_ghz"]
+    slots, _ = sent_slots(time, waves, vdd)
+    fc = pulse.spectrum_figures(slots)["fc_ghz"]
     return {"fc_ghz": fc, "fring_ghz": fring / 1e9, "fchain_ghz": fchain / 1e9, "ratio": fc * 1e9 / fring,
             "chain_ratio": fchain / fring, "fc_below_chain_pct": 100 * (1 - fc * 1e9 / fchain)}
 

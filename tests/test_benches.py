@@ -159,3 +159,19 @@ def test_precal_names_the_least_typical_slot():
     clean = precal.judge(*precal_record(8e9), VDD)
     assert clean["slot_corr"] == pytest.approx(1, abs=1e-3)
     assert clean["corr"] == pytest.approx(-1, abs=1e-3)
+
+
+def test_ratio_of_a_known_record():
+    time, clock, out = pulse_train([0, 0] + [1, -1] * 5, f0=8e9, shape="burst", delay=0.3e-9)
+    end = time[-1] - 0.1e-9
+    stage = 62.5e-12
+    waves = {
+        "out": out, "clk": clock, "tx_en": np.where(time > 1.5 * BIT, VDD, 0.0),
+        "rclk": square(time, 0.1e-9, end, 8e9 / 7), "ring_en": np.where((time > 0.1e-9) & (time < end), VDD, 0.0),
+        "t0": square(time, 0.1e-9, end, 0.75e9), "t8": square(time, 0.1e-9 + 8 * stage, end, 0.75e9),
+    }
+    figures = ratio.judge(time, waves, VDD)
+    assert figures["fring_ghz"] == pytest.approx(8 / 7, rel=2e-3)
+    assert figures["fchain_ghz"] == pytest.approx(8, rel=2e-3)
+    assert figures["ratio"] == pytest.approx(7, rel=0.01)
+    assert figures["chain_ratio"] == pytest.approx(7, rel=2e-3)

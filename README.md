@@ -22,36 +22,60 @@ sets the stage delay, so the centre frequency is calibrated between packets with
 
 ## Results
 
-Figures from the schematic (no layout is drawn yet), from `signoff run signoff/mimza.toml` as CI runs it, on this
-revision. Only SIGNOFF PASS is a sign-off; this revision ends SIGNOFF OPEN, and every row not met stands in
-signoff/pending with its figure and reason.
+Figures from the schematic (the core is not drawn yet), from `signoff run` on each configuration as CI runs it, on
+this revision (seq, precal, ripple, iref_open and logic through signoff/mimza.toml at each corner, ratio over 20
+mismatch samples at tt, the core bench through signoff/core.toml). Only SIGNOFF PASS is a sign-off; this revision
+ends SIGNOFF OPEN, and every row not met stands in signoff/pending with its figure and reason.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | state |
 |---|---|---|---|---|---|---|
-| fc_cal, calibrated centre frequency | 7.6 to 8.4 GHz | 7.914 | CAL_ERR | CAL_ERR | 7.845 | open |
-| fc_err_cal, error after calibration | reported | -1.08% | CAL_ERR | CAL_ERR | -1.94% | reported |
-| fc_err_precal, error at code 32 | reported | -3.05% | refused | refused | +18.0% | reported |
-| bw, -10 dB bandwidth | at least 2.5 GHz | 3.00 | CAL_ERR | CAL_ERR | 3.00 | open |
-| f_low, lower -10 dB point | at least 6 GHz | 6.41 | CAL_ERR | CAL_ERR | 6.34 | open |
-| f_high, upper -10 dB point | at most 10 GHz | 9.41 | CAL_ERR | CAL_ERR | 9.35 | open |
-| cal_time, DONE after EN | at most 600 ns | 505 | CAL_ERR | CAL_ERR | 505 | open |
-| corr, worst data-1 against data-0 | at most -0.9 | -0.986 | CAL_ERR | CAL_ERR | -0.916 | open |
-| vpp, smallest pulse into 50 ohm | at least 100 mV (ss) | 133 | CAL_ERR | CAL_ERR | 248 | open |
-| energy | at most 6 pJ/b (tt) | 5.55 | | | 7.11 | met |
+| fc_cal, calibrated centre frequency | 7.6 to 8.4 GHz | 8.091 | CAL_ERR | no op | 8.046 | open |
+| fc_err_cal, error after calibration | reported | +1.14% | CAL_ERR | no op | +0.57% | reported |
+| fc_err_precal, error at code 32 | reported | -2.92% | refused | refused | +18.2% | reported |
+| bw, -10 dB bandwidth | at least 2.5 GHz | 3.06 | CAL_ERR | no op | 3.08 | open |
+| f_low, lower -10 dB point | at least 6 GHz | 6.56 | CAL_ERR | no op | 6.51 | open |
+| f_high, upper -10 dB point | at most 10 GHz | 9.62 | CAL_ERR | no op | 9.59 | open |
+| cal_time, DONE after EN | at most 600 ns | 325 | CAL_ERR | no op | 325 | open |
+| corr, worst data-1 against data-0 | at most -0.9 | -0.990 | CAL_ERR | no op | -0.926 | open |
+| vpp, smallest pulse into 50 ohm | at least 100 mV (ss) | 127 | CAL_ERR | no op | 236 | open |
+| energy | at most 6 pJ/b (tt) | 5.62 | | | 7.15 | met |
 | main_tt, wrong, missing or extra pulses | 0 (tt) | 0 | | | | met |
-| main, the same at every corner | 0 | 0 | 1000 | 1000 | 0 | open |
-| ratio, fc/f_ring, worst of 20 samples | 6.72 to 7.28 | 7.037 nominal; see below | | | | open |
+| main, the same at every corner | 0 | 0 | 1000 | no op | 0 | open |
+| ratio, fc/f_ring, worst of 20 samples | 6.72 to 7.28 | see below | | | | open |
 | ripple, cycles missed at code 63 | 0 | 0 | 0 | 0 | 0 | met |
+| iref_open_error, iref_open_quiet | CAL_ERR, no pulse (tt) | 1, 0.000 mV | | | | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | met |
+| ratio_core (core bench) | 6.72 to 7.28, extracted | 7.155 | 7.154 | 7.157 | 7.155 | open |
 
 CAL_ERR: the search ended at code 63 with the ring still below TARGET, so no pulse was sent and the row has no
-figure. Refused: the post step refused the record, because a pulse had not decayed inside its slot. The ratio
-row's 20 mismatch samples give 13 values from 6.80 to 7.23 and one of 7.281, one pulse broken by mismatch, and
-five records refused as not decayed; the details are in signoff/pending. The energy at ff_cold is printed only;
-the row is set at tt. The model, the flow and the drawn core are not built yet.
+figure. No op: at ss_hot the sequence finds no operating point, even through ngspice's transient fallback, so the
+run gives no figure. Refused: the post step refused the record, because a pulse had not decayed inside its slot.
+The energy at ff_cold is printed only; the row is set at tt. The model, the flow and the drawn core are not built
+yet.
 
-At ss_cold and ss_hot the search reaches code 63 with the replica ring still short of TARGET, so the logic raises
-CAL_ERR, as it must. At ff_cold it lands at code 3. The DAC's span is too narrow for the process spread.
+At ss_cold the search reaches code 63 with the replica ring still short of TARGET, so the logic raises CAL_ERR, as
+it must: the DAC's span is too narrow for the process spread, and the stage saturates at ss. At tt the search
+lands at code 42 and DONE rises 325 ns after EN. seq at tt also prints each slot's correlation with the typical
+pulse of its polarity: the first slot after TX_EN reads 0.998 and the least typical 0.995.
+
+The ratio row's 20 mismatch samples (ratio.ratio, spectral centre over f_ring, code 32). In the CI run the ratio
+post step failed on every record, because precal's slot cutter had begun to return the slot times as well; the
+figures below come from the mended post step run on that CI run's records.
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ratio | 6.951 | 7.151 | 6.995 | 7.092 | 6.778 | 7.005 | 7.053 | no op | 5.034 | 7.202 |
+| 1/(2 td) over f_ring | 7.210 | 7.196 | 7.190 | 7.236 | 7.221 | 7.202 | 7.184 | | 7.242 | 7.248 |
+
+| sample | 11 | 12 | 13 | 14 | 15 | 16 | 17 | 18 | 19 | 20 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ratio | 6.832 | 7.141 | 6.860 | 7.014 | no op | 7.303 | 7.096 | 6.911 | 7.012 | 6.050 |
+| 1/(2 td) over f_ring | 7.121 | 7.248 | 7.165 | 7.209 | | 7.266 | 7.217 | 7.178 | 7.219 | 7.148 |
+
+The chain's 1/(2 td) over f_ring stays within 7.12 to 7.27 (sigma 0.52%) in every sample that ran, while the
+spectral centre spreads far wider, and samples 9 and 20 send broken pulses: the spread comes from the path between
+the taps and OUT (tap buffers, combsteps and driver), not from the chain against the ring. Samples 8 and 15 find
+no operating point.
 
 ## Set-up and use
 
@@ -89,26 +113,27 @@ The DAC's reference node carries about 7.5 pF of source gates fed by IREF alone,
 
 ## Run times
 
-Each ngspice run takes one thread. Times are wall-clock minutes of one run inside a whole `signoff run` on an
-8-core machine, where eight runs share the cores.
+Each ngspice run takes one thread. The whole `.ci/run` on a clean clone of this revision took 57 minutes on an
+8-core machine and 173.7 core-minutes of CPU (user and system time of the whole run, from `time`). seq's figures
+come from ngspice's own statistics, which the bench prints; the other benches' minutes are wall-clock minutes of
+one run inside that CI run, where up to eight runs shared the cores.
 
-| bench | runs | minutes a run | core-minutes |
+| bench | runs | minutes a run | points before and after DONE |
 |---|---|---|---|
-| seq | 4 corners | 46 (tt), 26 (ss_hot), 32 (ss_cold), 56 (ff_cold) | 160 |
-| ratio | 20 mismatch samples at tt | 2 to 3.5 | 58 |
-| ripple | 4 corners | 2.7 | 11 |
-| precal | 4 corners | 1.5 to 2.2 | 7 |
-| logic | 1 | under 0.1 | 0 |
-| Python tests and build | 1 | 0.3 | 0 |
-| total | | | 236 |
+| seq | 4 corners | 41.4 (tt), 31.1 (ss_cold, CAL_ERR), 1.5 (ss_hot, no operating point), 48.5 (ff_cold) | tt 36,238 and 13,767; ff_cold 43,075 and 18,191; ss_cold 34,077 and none |
+| ratio | 20 mismatch samples at tt | 1.4 to 3.9 | |
+| core (signoff/core.toml) | 4 corners | 6.4 to 7.0 | |
+| iref_open | tt | 6.9 | |
+| precal | 4 corners | 2.2 to 4.5 | |
+| ripple | 4 corners | 2.5 to 4.0 | |
+| logic, Python tests and build | 1 | under 1 | |
+| whole run | | 57 (wall) | 173.7 core-minutes |
 
-The sequence bench takes far longer than the 12 to 15 minutes aimed at: about 46 minutes at tt, 31 more than the
-aim. It simulates 600 ns of the whole circuit on transistors with the logic in Icarus, and its time step is held at
-5 ps or less, because the spectrum of the pulses is taken from the record. Calibration is 510 ns of the 600, and in
-it the ring, counter, DAC, bias and logic all run, though only the ring switches fast. At the slow corners the run
-is shorter because no pulse is sent after CAL_ERR. On 8 cores the whole check took 56 minutes, set by the longest
-seq run. On 2 cores it would take about 120 minutes, the limit of a CI run, so the seq bench has to become faster
-before the project can move to a 2-core machine.
+The four seq runs take 122.5 of the 173.7 core-minutes. Calibration now ends 325 ns after EN (the half-cycle count
+halves the window), so a seq run simulates 404 ns instead of 600; its points before DONE at tt fell from 45,079 to
+36,238, and the 33 bits after DONE take 13,767 points. On a 2-core machine the run would take about 87 minutes of
+CPU on each core, within the 120-minute limit, with the longest single run (seq at ff_cold, 48.5 minutes) started
+first. The measured total includes no layout, model or flow, which are not built yet.
 
 ## Ports
 
@@ -129,11 +154,12 @@ DATA and reads Q and H.
 | H | output | half-cycle flop: high when the counting window ended in the half period before a rise of the ring's stop tap |
 | OUT | output | pulses through the coupling MIM into 50 ohm |
 
-Two blocks have ports that differ from the first plan, because the windows are formed in the driver:
+Three blocks have ports that differ from the first plan, because the windows are formed in the driver:
 
 | block | ports | reason |
 |---|---|---|
-| combiner | VDD VSS TB0..TB8 DATA_R S0..S8 R0..R8 D1 D0 | it no longer forms windows (a 62.5 ps pulse does not survive a gate at ss_hot). Each tap is split into two complementary steps S and R, and DATA_R into the data rails D1 and D0 |
+| combiner | VDD VSS TB0..TB8 S0..S8 R0..R8 | it no longer forms windows (a 62.5 ps pulse does not survive a gate at ss_hot). Each tap is split into two complementary steps S and R |
+| datarail | VDD VSS DATA_R D1 D0 | DATA_R is split into the data rails D1 and D0 by one phase splitter, so that the two rails switch together |
 | driver | VDD VSS S0..S8 R0..R8 D1 D0 OUT | each finger is a stack of two transistors gated by the steps of adjacent taps, so it conducts in exactly one window. D1 and D0 choose which set of stacks is fed |
 
 
@@ -141,12 +167,12 @@ Two blocks have ports that differ from the first plan, because the windows are f
 
 | folder | contents |
 |---|---|
-| spice/ | one subcircuit a file: stage, stage_en, tapbuf, bias, core, dac6, combiner, combstep (one step of the combiner), driver, ripple8, mimza_analog |
-| benches/ | ngspice decks of the locked rows (seq, precal, ratio, ripple), the block benches (core, dac, counter, pulse) with their own configuration blocks.toml, and the logic bench |
+| spice/ | one subcircuit a file: stage, stage_en, tapbuf, bias, core, dac6, combiner, combstep (one step of the combiner), datarail, driver, ripple8, mimza_analog |
+| benches/ | ngspice decks of the locked rows (seq, precal, ratio, ripple, iref_open), the block benches (core, dac, counter, pulse) with their own configuration blocks.toml, and the logic bench |
 | rtl/ | mimza_cal, mimza_txen, mimza_prbs, mimza_logic and the d_cosim wrapper mimza_cosim |
 | mimza/ | the Python measurement of the decks' records |
 | tests/ | Python tests; cases/ holds the inputs written here |
-| signoff/ | mimza.toml, the locked limits, and pending |
+| signoff/ | mimza.toml (the whole circuit), core.toml (the core, to be drawn), the locked limits, and pending |
 | doc/ | design review and design notes |
 
 Build products go to build/ and are never committed.
