@@ -259,7 +259,8 @@ were read from the first cut's records. R36 belongs to the real-number model and
      - Not fixed in this revision. A stage with 80u/0.2u sources, 40u/0.25u sinks, a PMOS switch in its own well
        and bias legs at 8 x IBIAS, with a DAC of 16 uA base and 1 uA steps, reached 9.05 GHz at code 63 at ss_hot
        and 12.77 GHz at tt (span deck, schematic), but the whole circuit then found no operating point at
-       ss_cold and ss_hot (seq and precal), and its ff_cold step was 3.29%, so it is not in the design.
+       ss_cold and ss_hot (seq and precal), its ff_cold step was 3.29%, and seq at tt with it gave corr -0.882,
+       6.19 pJ/b against 5.62 without it, and 60,003 points before DONE, so it is not in the design.
      - seq at ss_cold and ss_hot: CAL_ERR at code 63, as in the first cut (ss_cold: CAL_ERR, errors 1000; ss_hot: the sequence finds no operating point since the data-rail and counter changes, listed as operating_point). Listed in signoff/pending.
    * - R26
      - high
