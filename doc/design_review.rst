@@ -294,7 +294,7 @@ were read from the first cut's records. R36 belongs to the real-number model and
      - The count resolves half a ring cycle (two flops on R4), so the window is three CLK_REF cycles (30 ns) and
        DONE rises about 325 ns after EN. seq sends 33 bits and prints its points and ngspice's analysis time
        before and after DONE.
-     - seq at tt: cal_ns 325 ns at tt and ff_cold, 36,238 points before DONE and 13,767 after it at tt (45,079 and 12,019 in the first cut), 41.4 minutes. CI's core-minutes in the README.
+     - seq at tt: cal_ns 325 ns at tt and ff_cold, 36,238 points before DONE and 13,767 after it at tt (45,079 and 12,019 in the first cut), 30.3 minutes. CI's core-minutes in the README.
    * - R31
      - high
      - A phase flop clocked by RING_EN's fall samples the ring 0.11 to 0.40 ns before the stop flop decides, so
@@ -316,7 +316,7 @@ were read from the first cut's records. R36 belongs to the real-number model and
      - high
      - 200 core-minutes does not follow from scaling the record.
      - Budget from measured cost before and after DONE; 33 PRBS bits; ratio's record cut to 29 ns.
-     - The README's table from this revision's CI run: 173.7 core-minutes.
+     - The README's table from this revision's CI run: 164.3 core-minutes.
    * - R35
      - medium
      - Aligning D1 and D0 does not cancel the rail kick, because the newly idle rails move through 2u and 4u

@@ -58,9 +58,8 @@ it must: the DAC's span is too narrow for the process spread, and the stage satu
 lands at code 42 and DONE rises 325 ns after EN. seq at tt also prints each slot's correlation with the typical
 pulse of its polarity: the first slot after TX_EN reads 0.998 and the least typical 0.995.
 
-The ratio row's 20 mismatch samples (ratio.ratio, spectral centre over f_ring, code 32). In the CI run the ratio
-post step failed on every record, because precal's slot cutter had begun to return the slot times as well; the
-figures below come from the mended post step run on that CI run's records.
+The ratio row's 20 mismatch samples (ratio.ratio, spectral centre over f_ring, and the chain's 1/(2 td) over
+f_ring, code 32):
 
 | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -113,26 +112,26 @@ The DAC's reference node carries about 7.5 pF of source gates fed by IREF alone,
 
 ## Run times
 
-Each ngspice run takes one thread. The whole `.ci/run` on a clean clone of this revision took 57 minutes on an
-8-core machine and 173.7 core-minutes of CPU (user and system time of the whole run, from `time`). seq's figures
-come from ngspice's own statistics, which the bench prints; the other benches' minutes are wall-clock minutes of
-one run inside that CI run, where up to eight runs shared the cores.
+Each ngspice run takes one thread. The whole `.ci/run` on a clean clone of this revision took 42 minutes on an
+8-core machine and 164.3 core-minutes of CPU (user and system time of the whole run, from `time`). seq's minutes are ngspice's own analysis time, which the bench
+prints; the other benches' minutes are wall-clock minutes of one run inside that CI run, where up to eight runs
+shared the cores.
 
 | bench | runs | minutes a run | points before and after DONE |
 |---|---|---|---|
-| seq | 4 corners | 41.4 (tt), 31.1 (ss_cold, CAL_ERR), 1.5 (ss_hot, no operating point), 48.5 (ff_cold) | tt 36,238 and 13,767; ff_cold 43,075 and 18,191; ss_cold 34,077 and none |
-| ratio | 20 mismatch samples at tt | 1.4 to 3.9 | |
-| core (signoff/core.toml) | 4 corners | 6.4 to 7.0 | |
-| iref_open | tt | 6.9 | |
-| precal | 4 corners | 2.2 to 4.5 | |
-| ripple | 4 corners | 2.5 to 4.0 | |
+| seq | 4 corners | 30.3 (tt), 20.8 (ss_cold, CAL_ERR), 1.1 (ss_hot, no operating point), 36.8 (ff_cold) | tt 36,238 and 13,767; ff_cold 43,075 and 18,191; ss_cold 34,077 and none |
+| ratio | 20 mismatch samples at tt | 0.8 to 2.7 | |
+| core (signoff/core.toml) | 4 corners | 4.1 to 4.5 | |
+| iref_open | tt | 4.9 | |
+| precal | 4 corners | 1.4 to 3.0 | |
+| ripple | 4 corners | 1.7 to 2.5 | |
 | logic, Python tests and build | 1 | under 1 | |
-| whole run | | 57 (wall) | 173.7 core-minutes |
+| whole run | | 42 (wall) | 164.3 core-minutes |
 
-The four seq runs take 122.5 of the 173.7 core-minutes. Calibration now ends 325 ns after EN (the half-cycle count
-halves the window), so a seq run simulates 404 ns instead of 600; its points before DONE at tt fell from 45,079 to
-36,238, and the 33 bits after DONE take 13,767 points. On a 2-core machine the run would take about 87 minutes of
-CPU on each core, within the 120-minute limit, with the longest single run (seq at ff_cold, 48.5 minutes) started
+The four seq runs take about 90 of the 164.3 core-minutes. Calibration now ends 325 ns after EN (the half-cycle
+count halves the window), so a seq run simulates 404 ns instead of 600; its points before DONE at tt fell from
+45,079 to 36,238, and the 33 bits after DONE take 13,767 points. On a 2-core machine the run would take about 82
+minutes of CPU on each core, within the 120-minute limit, with the longest single run (seq at ff_cold) started
 first. The measured total includes no layout, model or flow, which are not built yet.
 
 ## Ports
