@@ -34,13 +34,12 @@ def pulse_spans(slots, edges, share=0.1):
     return edges[:len(slots), None] + pulse.STEP * np.array([active[0], active[-1]])
 
 
-def kick(time, waves, vdd, slots, edges):
+def kick(time, waves, vdd, slots, edges, signs):
     """Largest bump on OUT that a data change adds in the quiet part before window 0, against the pulse peak.
 
     The quiet part runs from 50 ps before D1 crosses half the supply until S0 starts to fall. A slot after a
     change is compared with a slot after none whose previous pulse had the same polarity, each taken from
     its own S0 edge, so that the previous pulse's tail and whatever every slot carries there cancel."""
-    signs = np.array([pulse.polarity(row) for row in slots])
     moves = np.sort(np.concatenate([crossings(time, waves["d1"], vdd / 2, rising) for rising in (True, False)]))
     opens = crossings(time, waves["s0"], 0.9 * vdd, rising=False)
     spans = pulse_spans(slots, edges)
@@ -81,7 +80,7 @@ def judge(time, waves, vdd):
     return {
         "fc_ghz": figures["fc_ghz"],
         "fc_err_pct": 100 * (figures["fc_ghz"] - FC_GHZ) / FC_GHZ,
-        "kick_pct": kick(time, waves, vdd, slots, edges),
+        "kick_pct": kick(time, waves, vdd, slots, edges, signs),
         "corr": pulse.worst_correlation(slots[signs > 0], slots[signs < 0]),
         "slot_corr": float(matches[worst]),
         "slot_corr_index": worst,
