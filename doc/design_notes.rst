@@ -352,6 +352,28 @@ Benches and logic
      - ratio takes the slots alone, and a test runs ratio's post step on a record with a known answer.
    * - The whole sequence at ss_hot found no operating point, even through ngspice's transient fallback, once
        the data rails came from datarail and the counter's clock was held by its clear.
-     - Not found. Operating-point runs alone converge by gmin stepping with either change taken back (the
-       first cut's driver or the first cut's counter), and holding CNT_CLR high while EN is low did not help.
+     - The KLU solver's gmin and source stepping both fail there, and its transient fallback stops with
+       'timestep too small'. With the Sparse 1.3 solver the same deck converges at all four corners (gmin or
+       source stepping), and an operating-point run of it takes 12 s at ss_hot.
+     - seq selects the sparse solver in its own deck (.option sparse). It now runs at ss_hot to CAL_ERR at code
+       63 (28,779 points, 20.4 minutes).
+   * - ratio, ripple and precal still reach their operating point only through the transient fallback, with
+       either solver, at most corners and in most mismatch samples.
+     - Not found in full. The DC problem holds several loops that only a clock or a clear decides: the stop
+       flop is released while RING_EN is low, so at DC the replica ring may be enabled (seq's operating point at
+       tt has EN high and the ring at its unstable mid-rail point), and the retiming flop, the half-cycle flops
+       and the counter's keepers hold their state. Operating-point runs alone: a hint of the stop flop's state
+       (.nodeset) let ripple converge at all four corners but not precal; a NOR of the flop and the clear that
+       holds the ring stopped at DC, with the flops reset by the clear, converged in 7 of 12 decks; the counter
+       without its bit 1 to 7 keepers converged at ff_cold; 1 Gohm on every node (rshunt), more iterations
+       (itl1 1000) or finer gmin steps did not help. A supply ramp from 0 V converges in every deck, but the
+       DAC's reference then takes about 150 ns to settle.
      - Open, listed in signoff/pending (operating_point).
+   * - The first two pulses after TX_EN at ff_cold correlate at 0.944 and 0.959 with the typical pulse of their
+       value, against 0.996 or more from the fourth on, which sets corr there (-0.926).
+     - Slots 0 and 1 arrive 6 ps early and slot 2 2 ps early (cross-correlation lag against the typical pulse).
+       precal at ff_cold shows the same: from CLKG to T0 the second pulse takes 335.3 ps and the settled ones
+       340.5 ps, and VBP stands 2 mV low before the second pulse. Neither a DAC step of one LSB 3 ns before the
+       first pulse nor a ten or thirty times larger decap on VBP and VBN changed the early pulses, so the bias
+       lines are not the cause alone.
+     - Open (R37), corr at ff_cold listed in signoff/pending.

@@ -29,18 +29,18 @@ ends SIGNOFF OPEN, and every row not met stands in signoff/pending with its figu
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | state |
 |---|---|---|---|---|---|---|
-| fc_cal, calibrated centre frequency | 7.6 to 8.4 GHz | 8.091 | CAL_ERR | no op | 8.046 | open |
-| fc_err_cal, error after calibration | reported | +1.14% | CAL_ERR | no op | +0.57% | reported |
+| fc_cal, calibrated centre frequency | 7.6 to 8.4 GHz | 8.091 | CAL_ERR | CAL_ERR | 8.046 | open |
+| fc_err_cal, error after calibration | reported | +1.14% | CAL_ERR | CAL_ERR | +0.57% | reported |
 | fc_err_precal, error at code 32 | reported | -2.92% | refused | refused | +18.2% | reported |
-| bw, -10 dB bandwidth | at least 2.5 GHz | 3.06 | CAL_ERR | no op | 3.08 | open |
-| f_low, lower -10 dB point | at least 6 GHz | 6.56 | CAL_ERR | no op | 6.51 | open |
-| f_high, upper -10 dB point | at most 10 GHz | 9.62 | CAL_ERR | no op | 9.59 | open |
-| cal_time, DONE after EN | at most 600 ns | 325 | CAL_ERR | no op | 325 | open |
-| corr, worst data-1 against data-0 | at most -0.9 | -0.990 | CAL_ERR | no op | -0.926 | open |
-| vpp, smallest pulse into 50 ohm | at least 100 mV (ss) | 127 | CAL_ERR | no op | 236 | open |
+| bw, -10 dB bandwidth | at least 2.5 GHz | 3.06 | CAL_ERR | CAL_ERR | 3.08 | open |
+| f_low, lower -10 dB point | at least 6 GHz | 6.56 | CAL_ERR | CAL_ERR | 6.51 | open |
+| f_high, upper -10 dB point | at most 10 GHz | 9.62 | CAL_ERR | CAL_ERR | 9.59 | open |
+| cal_time, DONE after EN | at most 600 ns | 325 | CAL_ERR | CAL_ERR | 325 | open |
+| corr, worst data-1 against data-0 | at most -0.9 | -0.990 | CAL_ERR | CAL_ERR | -0.926 | open |
+| vpp, smallest pulse into 50 ohm | at least 100 mV (ss) | 127 | CAL_ERR | CAL_ERR | 236 | open |
 | energy | at most 6 pJ/b (tt) | 5.62 | | | 7.15 | met |
 | main_tt, wrong, missing or extra pulses | 0 (tt) | 0 | | | | met |
-| main, the same at every corner | 0 | 0 | 1000 | no op | 0 | open |
+| main, the same at every corner | 0 | 0 | 1000 | 1000 | 0 | open |
 | ratio, fc/f_ring, worst of 20 samples | 6.72 to 7.28 | see below | | | | open |
 | ripple, cycles missed at code 63 | 0 | 0 | 0 | 0 | 0 | met |
 | iref_open_error, iref_open_quiet | CAL_ERR, no pulse (tt) | 1, 0.000 mV | | | | met |
@@ -48,13 +48,12 @@ ends SIGNOFF OPEN, and every row not met stands in signoff/pending with its figu
 | ratio_core (core bench) | 6.72 to 7.28, extracted | 7.155 | 7.154 | 7.157 | 7.155 | open |
 
 CAL_ERR: the search ended at code 63 with the ring still below TARGET, so no pulse was sent and the row has no
-figure. No op: at ss_hot the sequence finds no operating point, even through ngspice's transient fallback, so the
-run gives no figure. Refused: the post step refused the record, because a pulse had not decayed inside its slot.
+figure. Refused: the post step refused the record, because a pulse had not decayed inside its slot.
 The energy at ff_cold is printed only; the row is set at tt. The model, the flow and the drawn core are not built
 yet.
 
-At ss_cold the search reaches code 63 with the replica ring still short of TARGET, so the logic raises CAL_ERR, as
-it must: the DAC's span is too narrow for the process spread, and the stage saturates at ss. At tt the search
+At ss_cold and ss_hot the search reaches code 63 with the replica ring still short of TARGET, so the logic raises
+CAL_ERR, as it must: the DAC's span is too narrow for the process spread, and the stage saturates at ss. At tt the search
 lands at code 42 and DONE rises 325 ns after EN. seq at tt also prints each slot's correlation with the typical
 pulse of its polarity: the first slot after TX_EN reads 0.998 and the least typical 0.995.
 
