@@ -42,6 +42,9 @@ Rout OUT 0 50
 Vclear clear 0 0
 Xcount count count_n RCLK count_n clear vdd 0 sg13g2_dfrbp_1
 
+* KLU finds no operating point at ss_cold for code 63
+.option sparse
+
 .control
 set num_threads=1
 let half = supply/2

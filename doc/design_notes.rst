@@ -43,6 +43,17 @@ Core
    * - The bench's settling figures read 0.
      - A .csparam named ibias was shadowed by the saved node of the same name.
      - Renamed.
+   * - The redesigned stage, bias and DAC (sources 80u/0.2u, switches 8u and 5u with the PMOS switch's body on its
+       own rail, bias legs at 8 x IBIAS, DAC base 16 uA and a 1 uA LSB), put into this revision's core, calibrated
+       at both slow corners (ss_cold code 34, ss_hot code 29, no CAL_ERR), but seq at tt read corr -0.886 and
+       6.22 pJ/b, both over their limits, and at ss_hot the first slot after TX_EN was empty and the others carried
+       47 mV pulses whose negative lobes barely formed, so seq refused both slow records (a pulse not decayed in
+       its slot), and the ff_cold record as well.
+     - The span is met, but the steps and the driver do not form the windows at 1.08 V (R29), the larger stage
+       and its 8 x legs cost about 0.6 pJ/b, and ss_hot needs about five times the current of ff_cold, so no
+       linear 6-bit DAC meets the 2% step at ff_cold as well (3.29% at code 2).
+     - Not taken into this revision; the stage must spread less between corners, and the steps and driver must
+       work at 1.08 V, before the slow corners can send.
 
 Combiner and driver
 -------------------

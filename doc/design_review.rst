@@ -261,7 +261,11 @@ were read from the first cut's records. R36 belongs to the real-number model and
        and 12.77 GHz at tt (span deck, schematic), but the whole circuit then found no operating point at
        ss_cold and ss_hot (seq and precal), its ff_cold step was 3.29%, and seq at tt with it gave corr -0.882,
        6.19 pJ/b against 5.62 without it, and 60,003 points before DONE, so it is not in the design.
-     - seq at ss_cold and ss_hot: CAL_ERR at code 63, as in the first cut (ss_cold: CAL_ERR, errors 1000; ss_hot: the sequence finds no operating point since the data-rail and counter changes, listed as operating_point). Listed in signoff/pending.
+     - span bench (schematic), fc at codes 0 and 63: tt 6.71 and 8.64 GHz, ss_cold 5.08 and 6.40, ss_hot 5.23
+       and 6.24, ff_cold 7.74 and 10.89; the crossed cases in the section below. seq at ss_cold and ss_hot:
+       CAL_ERR at code 63, errors 1000. The redesigned stage in this revision's core calibrated at both slow
+       corners (codes 34 and 29) but broke corr and energy at tt and sent no valid pulse at ss (design notes).
+       Listed in signoff/pending (span).
    * - R26
      - high
      - D1 moved 57 ps after D0, so the two rail pairs' kicks did not cancel: 6 to 7 mV on OUT in the checked tail
@@ -306,7 +310,7 @@ were read from the first cut's records. R36 belongs to the real-number model and
      - high
      - TARGET cannot centre the ratio row, and 69 or 70 lands low.
      - TARGET = 71 for the half-cycle count. With the first cut's trimmed ring it lands at code 42.
-     - seq at tt: fc 8.091 GHz (8.091 GHzERR), code 42.
+     - seq at tt: fc 8.091 GHz (+1.14%), code 42.
    * - R33
      - high
      - Matching the S and R lines by padding breaks the energy row.
@@ -333,15 +337,19 @@ were read from the first cut's records. R36 belongs to the real-number model and
      - medium
      - The first pulses after TX_EN were unlike the rest at ff_cold (slot 0 correlated 0.925 with the typical
        pulse).
-     - Not found yet. The least typical slot follows no data change and its error grows along the pulse, which
-       points at the chain's bias lines.
+     - Not found yet. Slots 0 and 1 arrive 6 ps early at ff_cold (cross-correlation against the typical pulse),
+       and precal at ff_cold shows the second pulse 5 ps early from CLKG to T0 with VBP 2 mV low before it;
+       ten and thirty times the decap on VBP and VBN, and a DAC step of one LSB 3 ns before the first pulse,
+       changed neither (design notes).
      - seq prints each slot's correlation with the typical pulse of its polarity: 0.998 for the first slot and 0.995 for the least typical at tt, 0.944 for the first slot at ff_cold (precal: 0.988 and 0.992 for slot 1).
    * - R38
      - low
      - The ratio bench's operating point needed ngspice's transient fallback.
-     - Not fixed. KLU finds no operating point for ripple, ratio and precal at tt without the transient
-       fallback, and the default solver fails at ss_cold and ff_cold instead.
-     - Open.
+     - seq runs on the sparse solver, which finds its operating point at every corner, ss_hot included, where
+       KLU found none at all. Not fixed for ratio, ripple and precal: with either solver they mostly need the
+       transient fallback; what was tried is in the design notes.
+     - seq at ss_hot now runs (CAL_ERR at code 63, 28,779 points). Open for the other benches, listed in
+       signoff/pending (operating_point).
    * - R39
      - medium
      - ripple8 drew 124 uA while held clear.
@@ -415,3 +423,63 @@ on the redesigned core, which is not in this revision; they stand as its entry c
      - The counter's clock gate as described (a NOR with CLR) would hold the first bit's clock low.
      - No fault: the NOR feeds the clock inverter, so the clock is held high while CLR is high, as intended.
      - counter bench: 14 nA at tt with CLR high and the count exact at every corner.
+
+Crossed cases
+-------------
+
+Each block's shortest bench ran once outside CI at the four crossed cases of benches/crossed.toml: ff at 1.08 V
+and 105 C with resistors and capacitors at wcs (ff_hot_low), ss at 1.32 V and -40 C at bcs (ss_cold_high), ss at
+1.08 V and -40 C at bcs (ss_cold_bcs), and ff at 1.32 V and -40 C at wcs (ff_cold_wcs). All figures are from the
+schematic (``signoff sim benches/crossed.toml BENCH --corner CASE``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 22 22 22
+
+   * - bench
+     - ff_hot_low
+     - ss_cold_high
+     - ss_cold_bcs
+     - ff_cold_wcs
+   * - core (IBIAS 42.8 uA): td, ratio
+     - 62.96 ps, 7.153
+     - 62.46 ps, 7.159
+     - 82.79 ps, 7.155
+     - 52.24 ps, 7.154
+   * - core: ring stop, bias time constant
+     - one edge, 2.35 ns
+     - one edge, 1.67 ns
+     - one edge, 1.81 ns
+     - one edge, 1.64 ns
+   * - dac: LSB, DNL, settling 32 to 48
+     - 0.402 uA, 0.003 LSB, 1.44 ns
+     - 0.401 uA, 0.004 LSB, 0.84 ns
+     - 0.398 uA, 0.006 LSB, 0.86 ns
+     - 0.404 uA, 0.003 LSB, 0.82 ns
+   * - counter: miss, static current with CLR high
+     - 0, 237 nA
+     - 0, 9 nA
+     - 0, 9 nA
+     - 0, 14 nA
+   * - pulse (taps at 62.5 ps): vpp, corr, kick
+     - 93.6 mV, -0.969, 5.80%
+     - 159 mV, -0.989, 5.31%
+     - 55.8 mV, -0.915, 2.57%
+     - 228 mV, -0.987, 5.51%
+   * - ripple at code 63: cycles missed
+     - 0
+     - 0
+     - 0
+     - 0
+   * - span: fc at codes 0 and 63, step where 8 GHz lands
+     - 6.83 and 8.46 GHz, 0.28%
+     - 6.53 and 8.84 GHz, 0.40%
+     - 5.13 and 6.46 GHz, railed
+     - 7.68 and 10.79 GHz, 0.61%
+
+No block stops working at a crossed case. What misses a row there misses it at a locked corner too: the span
+(ss_cold_bcs rails as ss_cold does, ff_cold_wcs starts at 7.68 GHz above 7.6 as ff_cold does, and ff_hot_low
+reaches 8.46 GHz with no room for extraction), the swing at 1.08 V (55.8 mV at ss_cold_bcs as at ss_cold, R29, and 93.6 mV at ff_hot_low, below
+the 100 mV that the vpp row asks at the slow corners), and the rail kick (as R26). These stay under their pending rows (span, vpp, kick). The counter's static current rises to 237 nA at
+ff_hot_low, which is leakage at 105 C and under 0.5 fJ a bit.
+

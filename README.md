@@ -57,6 +57,21 @@ CAL_ERR, as it must: the DAC's span is too narrow for the process spread, and th
 lands at code 42 and DONE rises 325 ns after EN. seq at tt also prints each slot's correlation with the typical
 pulse of its polarity: the first slot after TX_EN reads 0.998 and the least typical 0.995.
 
+The span bench (`make span`, `make crossed`; DAC, core, combiner, data rails and driver on the schematic) gives
+the centre frequency at codes 0 and 63, taken as 0.983 / (2 td) of the chain, and the step from the highest code
+under 8 GHz to the next. The DAC must cover 7.6 to 8.4 GHz at every case, with room for extraction.
+
+| case | fc at code 0 (GHz) | fc at code 63 (GHz) | landing code | step |
+|---|---|---|---|---|
+| tt | 6.71 | 8.64 | 36 | 0.40% |
+| ss_cold | 5.08 | 6.40 | railed | |
+| ss_hot | 5.23 | 6.24 | railed | |
+| ff_cold | 7.74 | 10.89 | 4 | 0.74% |
+| ff_hot_low (ff, 1.08 V, 105 C, wcs) | 6.83 | 8.46 | 39 | 0.28% |
+| ss_cold_high (ss, 1.32 V, -40 C, bcs) | 6.53 | 8.84 | 35 | 0.40% |
+| ss_cold_bcs (ss, 1.08 V, -40 C, bcs) | 5.13 | 6.46 | railed | |
+| ff_cold_wcs (ff, 1.32 V, -40 C, wcs) | 7.68 | 10.79 | 5 | 0.61% |
+
 The ratio row's 20 mismatch samples (ratio.ratio, spectral centre over f_ring, and the chain's 1/(2 td) over
 f_ring, code 32):
 
@@ -84,7 +99,8 @@ Two commands do all the set-up on a fresh machine, from the root of a clone:
 | `make sim` | installs the Python packages, builds the logic, and runs the whole sequence at the typical corner (calibration after EN, then PRBS pulses), printing its figures |
 | `make test` | installs the Python packages, builds everything from source, runs the Python tests and `signoff run` on each configuration in signoff/ |
 
-CI runs `.ci/run`, which calls `make test`.
+CI runs `.ci/run`, which calls `make test`. `make span` runs the span bench at the four locked corners and
+`make crossed` at the four crossed cases; neither is part of CI.
 
 The project needs these tools on the machine: ngspice 45 with the XSPICE d_cosim model and its Icarus bridge
 (ivlng), Icarus Verilog, Python 3 with numpy (scipy, pytest and matplotlib are installed by the Makefile from
@@ -166,7 +182,7 @@ Three blocks have ports that differ from the first plan, because the windows are
 | folder | contents |
 |---|---|
 | spice/ | one subcircuit a file: stage, stage_en, tapbuf, bias, core, dac6, combiner, combstep (one step of the combiner), datarail, driver, ripple8, mimza_analog |
-| benches/ | ngspice decks of the locked rows (seq, precal, ratio, ripple, iref_open), the block benches (core, dac, counter, pulse) with their own configuration blocks.toml, and the logic bench |
+| benches/ | ngspice decks of the locked rows (seq, precal, ratio, ripple, iref_open), the block benches (core, dac, counter, pulse, span) with their own configuration blocks.toml, the crossed cases (crossed.toml), and the logic bench |
 | rtl/ | mimza_cal, mimza_txen, mimza_prbs, mimza_logic and the d_cosim wrapper mimza_cosim |
 | mimza/ | the Python measurement of the decks' records |
 | tests/ | Python tests; cases/ holds the inputs written here |
