@@ -3,7 +3,7 @@ MIMZA span: dac6 into the core, chain delay at codes 0 and 63 and the step where
 .include sg13g2_stdcell.spice
 
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
-.param clock_on=2n period=1.33333n stop=6.2n
+.param clock_on=2n period=1.33333n stop=7.5n
 .csparam supply={vdd} clock_on={clock_on} stop={stop}
 
 Vdd vdd 0 {vdd}
@@ -52,9 +52,11 @@ let half = supply/2
 let centre = 0.983
 let target_ghz = 8
 
-* runs: code 0, code 63, a binary search for the highest code below 8 GHz, then that code and the next
+* runs: code 0, code 63, a binary search for the highest code below 8 GHz, then that code and the next.
+* A run whose operating point or measure fails gives no delay, and ends the search.
 let job = 0
 let landing = 0
+let failed = 0
 let fc = vector(10)
 let td = vector(10)
 let codes = vector(10)
@@ -90,23 +92,38 @@ while job lt 10
   reset
   save xdut.t0 xdut.t8
   tran 5p $&stop
+  let ta = -1
+  let tb = -1
   meas tran ta when v(xdut.t0)=$&half rise=3 td=$&clock_on
   meas tran tb when v(xdut.t8)=$&half rise=3 td=$&clock_on
   let delay = (tb - ta)/8*1e12
+  if ta le 0 or tb le ta
+    let delay = -1
+  end
   set delay_value = $&delay
   setplot const
   let td[job] = $delay_value
-  let fc[job] = centre*1e3/(2*td[job])
-  if job ge 2
-    if job le 7
-      if fc[job] lt target_ghz
-        let landing = trial
+  if td[job] le 0
+    echo "run $&job code $&trial gave no delay"
+    let failed = failed + 1
+    let job = 10
+  else
+    let fc[job] = centre*1e3/(2*td[job])
+    if job ge 2
+      if job le 7
+        if fc[job] lt target_ghz
+          let landing = trial
+        end
       end
     end
+    let this_td = td[job]
+    echo "run $&job code $&trial td_ps $&this_td"
+    let job = job + 1
   end
-  let this_td = td[job]
-  echo "run $&job code $&trial td_ps $&this_td"
-  let job = job + 1
+end
+echo "failed_runs = $&failed"
+if failed gt 0
+  quit
 end
 let td0_ps = td[0]
 let td63_ps = td[1]

@@ -54,6 +54,18 @@ Core
        linear 6-bit DAC meets the 2% step at ff_cold as well (3.29% at code 2).
      - Not taken into this revision; the stage must spread less between corners, and the steps and driver must
        work at 1.08 V, before the slow corners can send.
+   * - The same stage with bias legs cut from 19 to 10 times IBIAS met the span at tt (6.54 and 12.77 GHz at codes
+       0 and 63, step 1.98% at code 8) and ss_hot (5.43 and 9.06 GHz, 0.61% at code 30), but the step was 3.70% at
+       ff_cold (code 1), 3.41% at ff_cold_wcs and 2.23% at ff_hot_low, and at ss_cold, ss_cold_bcs and
+       ss_cold_high the operating point failed at some codes (span bench, schematic).
+     - In a ten-stage chain at fixed current the stage keeps about 43 to 47 ps of delay at ss and 18 to 20 ps at
+       ff_cold that no current removes (switches at low overdrive, and the pull-up and pull-down fighting until
+       one turns off), so ss needs 4.4 to 10 times the current of ff_cold for the same delay, while a linear
+       6-bit DAC spans about 3 to 1 with a 2% step where ff_cold lands. Starving devices next to the output were
+       much slower (ss did not propagate), smaller ones or narrower switches raised the ratio to 6 to 10, and
+       12u/8u switches lowered it to 4.4 at about 45% more switched charge.
+     - Open. The delay stage needs far less fixed delay against its starved delay at 1.08 V, or the DAC a wider
+       span than a linear 6-bit code gives; listed in signoff/pending (span).
 
 Combiner and driver
 -------------------
@@ -377,8 +389,9 @@ Benches and logic
        (.nodeset) let ripple converge at all four corners but not precal; a NOR of the flop and the clear that
        holds the ring stopped at DC, with the flops reset by the clear, converged in 7 of 12 decks; the counter
        without its bit 1 to 7 keepers converged at ff_cold; 1 Gohm on every node (rshunt), more iterations
-       (itl1 1000) or finer gmin steps did not help. A supply ramp from 0 V converges in every deck, but the
-       DAC's reference then takes about 150 ns to settle.
+       (itl1 1000) or finer gmin steps did not help. With the sparse solver the ratio run lost samples 14 and 15
+       instead of 8 and 15. A supply ramp from 0 V converges in every deck, but the DAC's reference then takes
+       about 150 ns to settle.
      - Open, listed in signoff/pending (operating_point).
    * - The first two pulses after TX_EN at ff_cold correlate at 0.944 and 0.959 with the typical pulse of their
        value, against 0.996 or more from the fourth on, which sets corr there (-0.926).

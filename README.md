@@ -59,11 +59,13 @@ pulse of its polarity: the first slot after TX_EN reads 0.998 and the least typi
 
 The span bench (`make span`, `make crossed`; DAC, core, combiner, data rails and driver on the schematic) gives
 the centre frequency at codes 0 and 63, taken as 0.983 / (2 td) of the chain, and the step from the highest code
-under 8 GHz to the next. The DAC must cover 7.6 to 8.4 GHz at every case, with room for extraction.
+under 8 GHz to the next. The DAC must cover 7.6 to 8.4 GHz at every case, with room for extraction. The cases
+other than tt ran with a 6.2 ns record, before the bench's record grew to 7.5 ns so that a slow chain still
+shows its third pulse; at tt the two records give the same delays within 0.02%.
 
 | case | fc at code 0 (GHz) | fc at code 63 (GHz) | landing code | step |
 |---|---|---|---|---|
-| tt | 6.71 | 8.64 | 36 | 0.40% |
+| tt | 6.71 | 8.64 | 36 | 0.35% |
 | ss_cold | 5.08 | 6.40 | railed | |
 | ss_hot | 5.23 | 6.24 | railed | |
 | ff_cold | 7.74 | 10.89 | 4 | 0.74% |
