@@ -52,7 +52,7 @@ xdut vdd 0 iref clk_bit tx_en data ring_en cnt_clr b0 b1 b2 b3 b4 b5
 .save v(vdd) v(out) v(clk_bit) v(en) v(done) v(tx_en) v(xdut.data_r) v(xdut.d1) v(xdut.s0) v(xdut.s8) i(vdd)
 + v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(cal_err)
 * the sparse solver: with KLU the operating point fails at ss_hot, even through the transient
-* fallback; with Sparse 1.3 it converges at all four corners
+* fallback; with Sparse 1.3 it fails at ss_cold instead, and ss_hot runs
 .option sparse
 .tran 5p {tstop} 0 20p
 .csparam toff={toff} tstop={tstop} half_vdd={vdd/2}

@@ -376,10 +376,12 @@ Benches and logic
    * - The whole sequence at ss_hot found no operating point, even through ngspice's transient fallback, once
        the data rails came from datarail and the counter's clock was held by its clear.
      - The KLU solver's gmin and source stepping both fail there, and its transient fallback stops with
-       'timestep too small'. With the Sparse 1.3 solver the same deck converges at all four corners (gmin or
-       source stepping), and an operating-point run of it takes 12 s at ss_hot.
-     - seq selects the sparse solver in its own deck (.option sparse). It now runs at ss_hot to CAL_ERR at code
-       63 (28,779 points, 20.4 minutes).
+       'timestep too small'. With the Sparse 1.3 solver an operating-point run of the same deck converged at all
+       four corners (gmin or source stepping), but in the whole run at ss_cold its stepping and transient
+       fallback failed in the same way (CI run of this revision).
+     - seq selects the sparse solver in its own deck (.option sparse), and runs at ss_hot to CAL_ERR at code 63
+       (28,779 points, 21.1 minutes); ss_cold, which ran to CAL_ERR on KLU, now finds no operating point. Open:
+       each solver loses one slow corner.
    * - ratio, ripple and precal still reach their operating point only through the transient fallback, with
        either solver, at most corners and in most mismatch samples.
      - Not found in full. The DC problem holds several loops that only a clock or a clear decides: the stop

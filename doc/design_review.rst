@@ -298,7 +298,7 @@ were read from the first cut's records. R36 belongs to the real-number model and
      - The count resolves half a ring cycle (two flops on R4), so the window is three CLK_REF cycles (30 ns) and
        DONE rises about 325 ns after EN. seq sends 33 bits and prints its points and ngspice's analysis time
        before and after DONE.
-     - seq at tt: cal_ns 325 ns at tt and ff_cold, 36,238 points before DONE and 13,767 after it at tt (45,079 and 12,019 in the first cut), 30.3 minutes. CI's core-minutes in the README.
+     - seq at tt: cal_ns 325 ns at tt and ff_cold, 36,240 points before DONE and 13,750 after it at tt (45,079 and 12,019 in the first cut), 34.0 minutes. CI's core-minutes in the README.
    * - R31
      - high
      - A phase flop clocked by RING_EN's fall samples the ring 0.11 to 0.40 ns before the stop flop decides, so
@@ -320,7 +320,7 @@ were read from the first cut's records. R36 belongs to the real-number model and
      - high
      - 200 core-minutes does not follow from scaling the record.
      - Budget from measured cost before and after DONE; 33 PRBS bits; ratio's record cut to 29 ns.
-     - The README's table from this revision's CI run: 164.3 core-minutes.
+     - The README's table from this revision's CI run: 183.1 core-minutes, 49 minutes on 8 cores.
    * - R35
      - medium
      - Aligning D1 and D0 does not cancel the rail kick, because the newly idle rails move through 2u and 4u
@@ -345,11 +345,11 @@ were read from the first cut's records. R36 belongs to the real-number model and
    * - R38
      - low
      - The ratio bench's operating point needed ngspice's transient fallback.
-     - seq runs on the sparse solver, which finds its operating point at every corner, ss_hot included, where
-       KLU found none at all. Not fixed for ratio, ripple and precal: with either solver they mostly need the
-       transient fallback; what was tried is in the design notes.
-     - seq at ss_hot now runs (CAL_ERR at code 63, 28,779 points). Open for the other benches, listed in
-       signoff/pending (operating_point).
+     - Not fixed. seq runs on the sparse solver, which finds its operating point at ss_hot, where KLU found none
+       at all, but loses ss_cold instead. ratio, ripple and precal mostly need the transient fallback with either
+       solver; what was tried is in the design notes.
+     - CI run of this revision: seq at ss_hot runs (CAL_ERR at code 63, 28,779 points), seq at ss_cold finds no
+       operating point. Open, listed in signoff/pending (operating_point).
    * - R39
      - medium
      - ripple8 drew 124 uA while held clear.

@@ -29,18 +29,18 @@ ends SIGNOFF OPEN, and every row not met stands in signoff/pending with its figu
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | state |
 |---|---|---|---|---|---|---|
-| fc_cal, calibrated centre frequency | 7.6 to 8.4 GHz | 8.091 | CAL_ERR | CAL_ERR | 8.046 | open |
-| fc_err_cal, error after calibration | reported | +1.14% | CAL_ERR | CAL_ERR | +0.57% | reported |
+| fc_cal, calibrated centre frequency | 7.6 to 8.4 GHz | 8.091 | no op | CAL_ERR | 8.046 | open |
+| fc_err_cal, error after calibration | reported | +1.14% | no op | CAL_ERR | +0.57% | reported |
 | fc_err_precal, error at code 32 | reported | -2.92% | refused | refused | +18.2% | reported |
-| bw, -10 dB bandwidth | at least 2.5 GHz | 3.06 | CAL_ERR | CAL_ERR | 3.08 | open |
-| f_low, lower -10 dB point | at least 6 GHz | 6.56 | CAL_ERR | CAL_ERR | 6.51 | open |
-| f_high, upper -10 dB point | at most 10 GHz | 9.62 | CAL_ERR | CAL_ERR | 9.59 | open |
-| cal_time, DONE after EN | at most 600 ns | 325 | CAL_ERR | CAL_ERR | 325 | open |
-| corr, worst data-1 against data-0 | at most -0.9 | -0.990 | CAL_ERR | CAL_ERR | -0.926 | open |
-| vpp, smallest pulse into 50 ohm | at least 100 mV (ss) | 127 | CAL_ERR | CAL_ERR | 236 | open |
+| bw, -10 dB bandwidth | at least 2.5 GHz | 3.06 | no op | CAL_ERR | 3.08 | open |
+| f_low, lower -10 dB point | at least 6 GHz | 6.56 | no op | CAL_ERR | 6.51 | open |
+| f_high, upper -10 dB point | at most 10 GHz | 9.62 | no op | CAL_ERR | 9.59 | open |
+| cal_time, DONE after EN | at most 600 ns | 325 | no op | CAL_ERR | 325 | open |
+| corr, worst data-1 against data-0 | at most -0.9 | -0.990 | no op | CAL_ERR | -0.927 | open |
+| vpp, smallest pulse into 50 ohm | at least 100 mV (ss) | 127 | no op | CAL_ERR | 236 | open |
 | energy | at most 6 pJ/b (tt) | 5.62 | | | 7.15 | met |
 | main_tt, wrong, missing or extra pulses | 0 (tt) | 0 | | | | met |
-| main, the same at every corner | 0 | 0 | 1000 | 1000 | 0 | open |
+| main, the same at every corner | 0 | 0 | no op | 1000 | 0 | open |
 | ratio, fc/f_ring, worst of 20 samples | 6.72 to 7.28 | see below | | | | open |
 | ripple, cycles missed at code 63 | 0 | 0 | 0 | 0 | 0 | met |
 | iref_open_error, iref_open_quiet | CAL_ERR, no pulse (tt) | 1, 0.000 mV | | | | met |
@@ -48,12 +48,14 @@ ends SIGNOFF OPEN, and every row not met stands in signoff/pending with its figu
 | ratio_core (core bench) | 6.72 to 7.28, extracted | 7.155 | 7.154 | 7.157 | 7.155 | open |
 
 CAL_ERR: the search ended at code 63 with the ring still below TARGET, so no pulse was sent and the row has no
-figure. Refused: the post step refused the record, because a pulse had not decayed inside its slot.
+figure. No op: the sequence found no operating point, even through ngspice's transient fallback. seq runs on the
+sparse solver, which finds one at ss_hot but not at ss_cold; with KLU it was the other way round, and ss_cold
+ended in CAL_ERR at code 63 as ss_hot does now. Refused: the post step refused the record, because a pulse had not decayed inside its slot.
 The energy at ff_cold is printed only; the row is set at tt. The model, the flow and the drawn core are not built
 yet.
 
-At ss_cold and ss_hot the search reaches code 63 with the replica ring still short of TARGET, so the logic raises
-CAL_ERR, as it must: the DAC's span is too narrow for the process spread, and the stage saturates at ss. At tt the search
+At ss_hot the search reaches code 63 with the replica ring still short of TARGET, so the logic raises CAL_ERR,
+as it must: the DAC's span is too narrow for the process spread, and the stage saturates at ss. At tt the search
 lands at code 42 and DONE rises 325 ns after EN. seq at tt also prints each slot's correlation with the typical
 pulse of its polarity: the first slot after TX_EN reads 0.998 and the least typical 0.995.
 
@@ -129,27 +131,29 @@ The DAC's reference node carries about 7.5 pF of source gates fed by IREF alone,
 
 ## Run times
 
-Each ngspice run takes one thread. The whole `.ci/run` on a clean clone of this revision took 42 minutes on an
-8-core machine and 164.3 core-minutes of CPU (user and system time of the whole run, from `time`). seq's minutes are ngspice's own analysis time, which the bench
+Each ngspice run takes one thread. The whole `.ci/run` on a clean clone of this revision took 49 minutes on an
+8-core machine and 183.1 core-minutes of CPU (user and system time of the whole run, from `time`). seq's minutes are ngspice's own analysis time, which the bench
 prints; the other benches' minutes are wall-clock minutes of one run inside that CI run, where up to eight runs
 shared the cores.
 
 | bench | runs | minutes a run | points before and after DONE |
 |---|---|---|---|
-| seq | 4 corners | 30.3 (tt), 20.8 (ss_cold, CAL_ERR), 1.1 (ss_hot, no operating point), 36.8 (ff_cold) | tt 36,238 and 13,767; ff_cold 43,075 and 18,191; ss_cold 34,077 and none |
-| ratio | 20 mismatch samples at tt | 0.8 to 2.7 | |
-| core (signoff/core.toml) | 4 corners | 4.1 to 4.5 | |
-| iref_open | tt | 4.9 | |
-| precal | 4 corners | 1.4 to 3.0 | |
-| ripple | 4 corners | 1.7 to 2.5 | |
+| seq | 4 corners | 34.0 (tt), 0.8 (ss_cold, no operating point), 21.1 (ss_hot, CAL_ERR), 41.9 (ff_cold) | tt 36,240 and 13,750; ff_cold 43,077 and 18,251; ss_hot 28,779 and none |
+| ratio | 20 mismatch samples at tt | 0.9 to 2.6 | |
+| core (signoff/core.toml) | 4 corners | 5.4 to 6.0 | |
+| iref_open | tt | 5.4 | |
+| precal | 4 corners | 1.5 to 3.6 | |
+| ripple | 4 corners | 1.8 to 2.8 | |
 | logic, Python tests and build | 1 | under 1 | |
-| whole run | | 42 (wall) | 164.3 core-minutes |
+| whole run | | 49 (wall) | 183.1 core-minutes |
 
-The four seq runs take about 90 of the 164.3 core-minutes. Calibration now ends 325 ns after EN (the half-cycle
+The four seq runs take about 99 of the 183.1 core-minutes. Calibration now ends 325 ns after EN (the half-cycle
 count halves the window), so a seq run simulates 404 ns instead of 600; its points before DONE at tt fell from
-45,079 to 36,238, and the 33 bits after DONE take 13,767 points. On a 2-core machine the run would take about 82
-minutes of CPU on each core, within the 120-minute limit, with the longest single run (seq at ff_cold) started
-first. The measured total includes no layout, model or flow, which are not built yet.
+45,079 to 36,240, and the 33 bits after DONE take 13,750 points. seq at ss_hot now runs its 404 ns (21 minutes),
+and seq at ss_cold stops at its operating point. On a 2-core machine the run would take about 92 minutes of CPU
+on each core, within the 110 minutes allowed for, with the longest single run (seq at ff_cold, 42 minutes) started
+first. When ss_cold runs again it adds about 20 core-minutes, about 102 minutes on each of 2 cores. The measured
+total includes no layout, model or flow, which are not built yet.
 
 ## Ports
 
