@@ -129,16 +129,22 @@ let td0_ps = td[0]
 let td63_ps = td[1]
 let fc0_ghz = fc[0]
 let fc63_ghz = fc[1]
-let landing_code = codes[8]
-let fc_landing_ghz = fc[8]
-let step_pct = 100*(fc[9] - fc[8])/fc[8]
 echo "td0_ps = $&td0_ps"
 echo "td63_ps = $&td63_ps"
 echo "fc0_ghz = $&fc0_ghz"
 echo "fc63_ghz = $&fc63_ghz"
-echo "landing_code = $&landing_code"
-echo "fc_landing_ghz = $&fc_landing_ghz"
-echo "step_pct = $&step_pct"
+
+* a search that rails (code 63 still under 8 GHz, or code 0 already over) has no landing code and no step
+if landing eq 63 or fc[8] ge target_ghz
+  echo "the search rails at code $&landing: no landing code, no step"
+else
+  let landing_code = codes[8]
+  let fc_landing_ghz = fc[8]
+  let step_pct = 100*(fc[9] - fc[8])/fc[8]
+  echo "landing_code = $&landing_code"
+  echo "fc_landing_ghz = $&fc_landing_ghz"
+  echo "step_pct = $&step_pct"
+end
 quit
 .endc
 .end
