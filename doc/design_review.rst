@@ -88,7 +88,8 @@ First review
      - low
      - The centre frequency budget counted half a DAC step where the search lands up to a whole step low.
      - Budget rewritten: -1.9% to +0.6% from counting and step, 1.5% tracking, 1% definition.
-     - seq at tt: fc_err_cal -1.08% (7.914 GHz at code 35). precal at tt (code 32, before calibration): -3.05%.
+     - seq at tt: fc_err_cal +1.14% on the main lobe (8.091 GHz at code 42). precal at tt (code 32, before
+       calibration): -2.92% on the main lobe. On the specification's -10 dB points fc_cal fails (R40).
 
 Second reading
 --------------
@@ -310,7 +311,7 @@ were read from the first cut's records. R36 belongs to the real-number model and
      - high
      - TARGET cannot centre the ratio row, and 69 or 70 lands low.
      - TARGET = 71 for the half-cycle count. With the first cut's trimmed ring it lands at code 42.
-     - seq at tt: fc 8.091 GHz (+1.14%), code 42.
+     - seq at tt: main-lobe centre 8.091 GHz (+1.14%), code 42.
    * - R33
      - high
      - Matching the S and R lines by padding breaks the energy row.
@@ -356,6 +357,12 @@ were read from the first cut's records. R36 belongs to the real-number model and
      - The clear also holds the first bit's clock high, so its precharge no longer fights the clear device.
      - counter bench: 14 nA at tt, 7.8 nA at ss_cold, 18 nA at ss_hot, 14 nA at ff_cold; ripple miss 0 at
        every corner.
+   * - R40
+     - high
+     - band() reads the main lobe alone, missing a sidelobe below 6 GHz within 10 dB of the peak. No bench read
+       the chain's pulses at ff and 105 C.
+     - Not fixed. Figures marked main-lobe.
+     - signoff/pending (fc_cal, f_low, corr).
 
 Review of the changed stage, DAC and layout
 -------------------------------------------
@@ -477,9 +484,16 @@ schematic (``signoff sim benches/crossed.toml BENCH --corner CASE``).
      - 5.13 and 6.46 GHz, railed
      - 7.68 and 10.79 GHz, 0.61%
 
-No block stops working at a crossed case. What misses a row there misses it at a locked corner too: the span
-(ss_cold_bcs rails as ss_cold does, ff_cold_wcs starts at 7.68 GHz above 7.6 as ff_cold does, and ff_hot_low
-reaches 8.46 GHz with no room for extraction), the swing at 1.08 V (55.8 mV at ss_cold_bcs as at ss_cold, R29, and 93.6 mV at ff_hot_low, below
-the 100 mV that the vpp row asks at the slow corners), and the rail kick (as R26). These stay under their pending rows (span, vpp, kick). The counter's static current rises to 237 nA at
-ff_hot_low, which is leakage at 105 C and under 0.5 fJ a bit.
+At ff and 105 C the chain's rising and falling delays part, so the even windows outlast the odd ones and each
+pulse carries net charge. At 1.08 V the pulse's energy lies below 2 GHz, so f_low, fc_cal and corr fail. At 1.32 V
+corr fails over PRBS7, because the driver's output node, held only by its idle resistors, wanders with runs of
+equal bits. The pulse bench in the table drives ideal taps 62.5 ps apart and reads no spectrum, so it cannot show
+this, and ff at 1.32 V and 105 C is not one of the four cases. These failures stand under the pending rows fc_cal,
+f_low and corr.
 
+Each row that the table's benches miss at a crossed case is missed at a locked corner too: the span (ss_cold_bcs
+rails as ss_cold does, ff_cold_wcs starts at 7.68 GHz above 7.6 as ff_cold does, and ff_hot_low reaches 8.46 GHz
+with no room for extraction), the swing at 1.08 V (55.8 mV at ss_cold_bcs as at ss_cold, R29, and 93.6 mV at
+ff_hot_low, below the 100 mV that the vpp row asks at the slow corners), and the rail kick (as R26). These stay
+under their pending rows (span, vpp, kick). The counter's static current rises to 237 nA at ff_hot_low, which is
+leakage at 105 C and under 0.5 fJ a bit.

@@ -54,7 +54,8 @@ def energy_density(slots, step=STEP):
 
 
 def band(freq, density, drop_db=10.0):
-    """Lower and upper points drop_db below the peak, found outwards from the peak."""
+    """Lower and upper points drop_db below the peak, found outwards from the peak.
+    They bound the main lobe alone, and a sidelobe beyond them that comes within drop_db of the peak is left out."""
     level = np.max(density) * 10 ** (-drop_db / 10)
     top = int(np.argmax(density))
     below = np.nonzero(density[:top] < level)[0]

@@ -29,12 +29,12 @@ ends SIGNOFF OPEN, and every row not met stands in signoff/pending with its figu
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | state |
 |---|---|---|---|---|---|---|
-| fc_cal, calibrated centre frequency | 7.6 to 8.4 GHz | 8.091 | no op | CAL_ERR | 8.046 | open |
-| fc_err_cal, error after calibration | reported | +1.14% | no op | CAL_ERR | +0.57% | reported |
-| fc_err_precal, error at code 32 | reported | -2.92% | refused | refused | +18.2% | reported |
-| bw, -10 dB bandwidth | at least 2.5 GHz | 3.06 | no op | CAL_ERR | 3.08 | open |
-| f_low, lower -10 dB point | at least 6 GHz | 6.56 | no op | CAL_ERR | 6.51 | open |
-| f_high, upper -10 dB point | at most 10 GHz | 9.62 | no op | CAL_ERR | 9.59 | open |
+| fc_cal, calibrated centre frequency, main lobe | 7.6 to 8.4 GHz | 8.091 | no op | CAL_ERR | 8.046 | open |
+| fc_err_cal, error after calibration, main lobe | reported | +1.14% | no op | CAL_ERR | +0.57% | reported |
+| fc_err_precal, error at code 32, main lobe | reported | -2.92% | refused | refused | +18.2% | reported |
+| bw, -10 dB bandwidth, main lobe | at least 2.5 GHz | 3.06 | no op | CAL_ERR | 3.08 | open |
+| f_low, lower -10 dB point, main lobe | at least 6 GHz | 6.56 | no op | CAL_ERR | 6.51 | open |
+| f_high, upper -10 dB point, main lobe | at most 10 GHz | 9.62 | no op | CAL_ERR | 9.59 | open |
 | cal_time, DONE after EN | at most 600 ns | 325 | no op | CAL_ERR | 325 | open |
 | corr, worst data-1 against data-0 | at most -0.9 | -0.990 | no op | CAL_ERR | -0.927 | open |
 | vpp, smallest pulse into 50 ohm | at least 100 mV (ss) | 127 | no op | CAL_ERR | 236 | open |
@@ -46,6 +46,12 @@ ends SIGNOFF OPEN, and every row not met stands in signoff/pending with its figu
 | iref_open_error, iref_open_quiet | CAL_ERR, no pulse (tt) | 1, 0.000 mV | | | | met |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | met |
 | ratio_core (core bench) | 6.72 to 7.28, extracted | 7.155 | 7.154 | 7.157 | 7.155 | open |
+
+The band figures (fc_cal, fc_err_cal, fc_err_precal, bw, f_low, f_high) are those of the main lobe.
+mimza.pulse.band() takes the first points 10 dB below the peak found outwards from it, so it stops at the edges of
+the main lobe. The specification's -10 dB points bound every part of the spectrum that comes within 10 dB of the
+peak, and the centre is their midpoint. At tt and ff_cold a sidelobe below 6 GHz comes within 10 dB of the peak,
+so f_low and fc_cal fail there, although the main-lobe figures in the table lie inside their limits.
 
 CAL_ERR: the search ended at code 63 with the ring still below TARGET, so no pulse was sent and the row has no
 figure. No op: the sequence found no operating point, even through ngspice's transient fallback. seq runs on the
@@ -76,8 +82,8 @@ shows its third pulse; at tt the two records give the same delays within 0.02%.
 | ss_cold_bcs (ss, 1.08 V, -40 C, bcs) | 5.13 | 6.46 | railed | |
 | ff_cold_wcs (ff, 1.32 V, -40 C, wcs) | 7.68 | 10.79 | 5 | 0.61% |
 
-The ratio row's 20 mismatch samples (ratio.ratio, spectral centre over f_ring, and the chain's 1/(2 td) over
-f_ring, code 32):
+The ratio row's 20 mismatch samples (ratio.ratio, the main lobe's spectral centre over f_ring, and the chain's
+1/(2 td) over f_ring, code 32):
 
 | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -163,7 +169,7 @@ DATA and reads Q and H.
 | port | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| IREF | input | 20 uA reference current into the DAC, from the bench |
+| IREF | input | 20 uA reference current into the DAC, from the bench. It must be held close to 20 uA. An IREF 10% high makes the search rail at code 0 with CAL_ERR at ff_cold, and one 10% low makes it rail at code 63 with CAL_ERR on a typical die at 105 C |
 | CLK_BIT | input | 750 MHz bit clock; each rising edge while TX_EN is high launches one pulse |
 | TX_EN | input | gates CLK_BIT into the chain through the kit clock gate |
 | DATA | input | the bit, launched by the logic on a rising CLK_BIT edge and taken by a kit flop on the next one |
