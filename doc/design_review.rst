@@ -76,8 +76,9 @@ First review
      - The benches and faults add up to more CI time than the budget.
      - A CI table in core-minutes, faults aimed at short benches, a ring-only search for drift, the chain gated
        during calibration, each bench's time limit from its measured run.
-     - Measured run times and the core-minutes table in the README: seq takes 46 minutes at tt and 56 at
-       ff_cold, against the 15 aimed at, and the whole check 236 core-minutes. Not met on a 2-core machine.
+     - Measured run times and the core-minutes table in the README: seq takes 20.6 minutes at tt and 26.3 at
+       ff_cold, against the 15 aimed at, and the whole check 104.0 core-minutes (183.1 on a slower machine),
+       within 200. The faults and drift are not built yet.
    * - R8
      - medium
      - The counter was timed only at ff_cold, while code 63 runs 1.3 to 1.6 GHz at every corner and kit flops
@@ -299,7 +300,7 @@ were read from the first cut's records. R36 belongs to the real-number model and
      - The count resolves half a ring cycle (two flops on R4), so the window is three CLK_REF cycles (30 ns) and
        DONE rises about 325 ns after EN. seq sends 33 bits and prints its points and ngspice's analysis time
        before and after DONE.
-     - seq at tt: cal_ns 325 ns at tt and ff_cold, 36,240 points before DONE and 13,750 after it at tt (45,079 and 12,019 in the first cut), 34.0 minutes. CI's core-minutes in the README.
+     - seq at tt: cal_ns 325 ns at tt and ff_cold, 36,240 points before DONE and 13,750 after it at tt (45,079 and 12,019 in the first cut), 20.6 minutes. CI's core-minutes in the README.
    * - R31
      - high
      - A phase flop clocked by RING_EN's fall samples the ring 0.11 to 0.40 ns before the stop flop decides, so
@@ -321,7 +322,7 @@ were read from the first cut's records. R36 belongs to the real-number model and
      - high
      - 200 core-minutes does not follow from scaling the record.
      - Budget from measured cost before and after DONE; 33 PRBS bits; ratio's record cut to 29 ns.
-     - The README's table from this revision's CI run: 183.1 core-minutes, 49 minutes on 8 cores.
+     - The README's table from this revision's CI run: 104.0 core-minutes, 30 minutes on 8 cores.
    * - R35
      - medium
      - Aligning D1 and D0 does not cancel the rail kick, because the newly idle rails move through 2u and 4u

@@ -137,29 +137,30 @@ The DAC's reference node carries about 7.5 pF of source gates fed by IREF alone,
 
 ## Run times
 
-Each ngspice run takes one thread. The whole `.ci/run` on a clean clone of this revision took 49 minutes on an
-8-core machine and 183.1 core-minutes of CPU (user and system time of the whole run, from `time`). seq's minutes are ngspice's own analysis time, which the bench
-prints; the other benches' minutes are wall-clock minutes of one run inside that CI run, where up to eight runs
-shared the cores.
+Each ngspice run takes one thread. The whole `.ci/run` on a clean clone of this revision took 30 minutes on an
+8-core machine and 104.0 core-minutes of CPU (user and system time of the whole run, from `time`). seq's minutes
+are ngspice's own analysis time, which the bench prints; the other benches' minutes are wall-clock minutes of one
+run inside that CI run, where up to eight runs shared the cores.
 
 | bench | runs | minutes a run | points before and after DONE |
 |---|---|---|---|
-| seq | 4 corners | 34.0 (tt), 0.8 (ss_cold, no operating point), 21.1 (ss_hot, CAL_ERR), 41.9 (ff_cold) | tt 36,240 and 13,750; ff_cold 43,077 and 18,251; ss_hot 28,779 and none |
-| ratio | 20 mismatch samples at tt | 0.9 to 2.6 | |
-| core (signoff/core.toml) | 4 corners | 5.4 to 6.0 | |
-| iref_open | tt | 5.4 | |
-| precal | 4 corners | 1.5 to 3.6 | |
-| ripple | 4 corners | 1.8 to 2.8 | |
+| seq | 4 corners | 20.6 (tt), 0.6 (ss_cold, no operating point), 10.9 (ss_hot, CAL_ERR), 26.3 (ff_cold) | tt 36,240 and 13,750; ff_cold 43,077 and 18,251; ss_hot 28,779 and none |
+| ratio | 20 mismatch samples at tt | 0.4 to 1.7 | |
+| core (signoff/core.toml) | 4 corners | 2.9 to 3.2 | |
+| iref_open | tt | 2.3 | |
+| precal | 4 corners | 0.6 to 1.3 | |
+| ripple | 4 corners | 0.8 to 1.3 | |
 | logic, Python tests and build | 1 | under 1 | |
-| whole run | | 49 (wall) | 183.1 core-minutes |
+| whole run | | 30 (wall) | 104.0 core-minutes |
 
-The four seq runs take about 99 of the 183.1 core-minutes. Calibration now ends 325 ns after EN (the half-cycle
-count halves the window), so a seq run simulates 404 ns instead of 600; its points before DONE at tt fell from
-45,079 to 36,240, and the 33 bits after DONE take 13,750 points. seq at ss_hot now runs its 404 ns (21 minutes),
-and seq at ss_cold stops at its operating point. On a 2-core machine the run would take about 92 minutes of CPU
-on each core, within the 110 minutes allowed for, with the longest single run (seq at ff_cold, 42 minutes) started
-first. When ss_cold runs again it adds about 20 core-minutes, about 102 minutes on each of 2 cores. The measured
-total includes no layout, model or flow, which are not built yet.
+The four seq runs take about 58 of the 104.0 core-minutes. Calibration ends 325 ns after EN (the half-cycle count
+halves the window), so a seq run simulates 404 ns, of which the 33 bits after DONE take 13,750 points at tt. seq
+at ss_hot runs its 404 ns (11 minutes), and seq at ss_cold stops at its operating point. Machines differ in speed:
+the same benches have also been measured at 183.1 core-minutes on a slower 8-core machine, with seq at ff_cold
+taking 42 minutes. On a 2-core machine of that speed the run would take about 92 minutes of CPU on each core,
+within the 110 minutes allowed for, with the longest single run (seq at ff_cold) started first. When ss_cold runs
+again it adds about as much as ss_hot, about 102 minutes on each of 2 cores at that speed. The measured total
+includes no layout, model or flow, which are not built yet.
 
 ## Ports
 
