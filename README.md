@@ -140,9 +140,8 @@ The DAC's reference node carries about 7.5 pF of source gates fed by IREF alone,
 Each ngspice run takes one thread. The whole `.ci/run` on a clean clone, with this revision's benches, took 30
 minutes on an 8-core machine and 104.0 core-minutes of CPU (user and system time of the whole run, from `time`),
 and two later runs on the same machine 31 to 32 minutes and 118.8 to 122.5 core-minutes. The table is from the
-first run. seq's
-minutes are ngspice's own analysis time, which the bench prints; the other benches' minutes are wall-clock minutes
-of one run inside that CI run, where up to eight runs shared the cores.
+first run. seq's minutes are ngspice's own analysis time, which the bench prints; the other benches' minutes are
+wall-clock minutes of one run inside that CI run, where up to eight runs shared the cores.
 
 | bench | runs | minutes a run | points before and after DONE |
 |---|---|---|---|
